@@ -1,0 +1,98 @@
+===========================================
+Niptide 256-bit retention SRAM: datasheet
+===========================================
+
+1 Description
+=============
+
+Niptide is a 256-bit single-port 6T SRAM macro on IHP SG13G2, organised as
+32 words of 8 bits (16 rows of 16 cells, 2:1 column mux). It runs from 1.08
+to 1.32 V over 0 to 70 C. Between accesses the array rail VDDA can be held
+at a retention level of 0.80 V or 0.60 V by an on-macro regulator while the
+periphery rail VDDP is switched off, and the macro returns to full speed
+within 100 ns.
+
+2 Pins
+======
+
+The macro has the pins below. Pins in the VDDP domain are only read while
+VDDP is on.
+
+=========  =========  ======  ====================================================
+Pin        Direction  Domain  Function
+=========  =========  ======  ====================================================
+clk        input      VDD     clock, rising edge, 50 MHz nominal
+rst_n      input      VDD     asynchronous reset, active low; the macro then wakes
+en         input      VDDP    access enable, sampled on clk while ready is high
+we         input      VDDP    write when high, read when low
+addr[4:0]  input      VDDP    addr[4:1] selects the row, addr[0] the column
+din[7:0]   input      VDDP    write data
+dout[7:0]  output     VDD     read data, held until the next read, low while iso is high
+ret        input      VDD     retention request, synchronous to clk
+deep       input      VDD     level select (0: 0.80 V, 1: 0.60 V), synchronous to clk
+ready      output     VDD     high when an access on the next edge will be served
+vref       input      analog  0.40 V regulator reference
+iref       input      analog  bias current into the pin, 20 nA (16 to 24 nA)
+VDD, VSS   supply             1.08 to 1.32 V
+=========  =========  ======  ====================================================
+
+The timing rules below apply to the synchronous pins. The ret and deep pins
+are not synchronised inside the macro, so they must meet the setup and hold
+times of the sequencer's always-on flip-flops.
+
+=====================================================  ===========
+Rule                                                   Value
+=====================================================  ===========
+setup of en, we, addr, din, ret, deep to clk rising    1.0 ns
+hold of en, we, addr, din, ret, deep after clk rising  0.5 ns
+clk cycles after the edge that samples ret high,       49
+before clk may stop
+edges from the wake edge to the first served access    3
+=====================================================  ===========
+
+3 Operation
+===========
+
+3.1 Access
+----------
+
+An access is registered on the rising edge of clk when en and ready are
+high. The wordline opens once the address registers and predecode have
+settled, the sense amplifier fires two delay stages later, and the wordline
+closes two stages after that. The bitlines are precharged while clk is low.
+A write pulls one data line low through the column mux while the wordline is
+open. Read data appear on dout within the access time and are held until the
+next read.
+
+3.2 Retention entry
+-------------------
+
+Retention is requested on the edge E that samples ret high. Ready falls on
+E, and an access registered on E completes. On E+1 the sequencer latches
+deep into lvl, raises iso, opens the rail header and raises drop and settle.
+The sink discharges VDDA until the entry comparator trips at the level. The
+latched trip turns off the sink and the comparator's own divider at once,
+so VDDA is not drained if the clock stops early. The trip is synchronised on
+VDDP and ends drop, N_ENTER = 32 cycles being only a time-out. Settle stays
+high for 16 more cycles, then VDDP is switched off. The clock may stop 49
+cycles after E. While iso is high the periphery clock is gated, so the
+periphery rests precharged through entry and wake.
+
+3.3 Wake
+--------
+
+Wake starts on the edge W that samples ret low, or at once on rst_n. The rail
+header and the periphery switch close on W, prst_n is held low for one cycle,
+and iso falls and ready rises on W+2, so the first access is registered on
+W+3.
+
+4 Characteristics
+=================
+
+CHARACTERISTICS
+
+5 Hold-failure probability
+==========================
+
+The extrapolated hold-failure probability per bit at each level is not
+computed yet, and stands in the pending list.
