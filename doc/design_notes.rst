@@ -50,40 +50,123 @@ its fix. Figures name the run that made them.
    was lost in the pattern bench at tt_1p20V_27C (4 bit errors), because the
    wordline reached the rail for only a few hundred picoseconds. The chain
    now waits about 0.45 ns for the address registers and predecode, fires
-   the sense amplifier two stages later and closes the wordline two stages
-   after that.
+   the sense amplifier two stages later and closes the wordline one short
+   stage after that.
 
 2.2 Sense amplifier fired on a discharged bitline
    With four stages between wordline and sense enable, the read bench at
    tt_1p20V_27C saw one data line at 20 mV when the sense amplifier fired,
    and the access time grew to 2.9 ns. The chain was cut to two stages.
 
-3 Simulation
+2.3 Active current over the limit
+   The active bench at tt_1p20V_27C drew 102.3 uA against the 100 uA limit,
+   with the data lines 0.55 V apart when the sense amplifier fired, because
+   the wordline stayed open for two full delay stages after sense enable.
+   The wordline now closes one short stage after sense enable, and the same
+   bench drew 98.0 uA (`signoff sim`, before the change of section 4.1).
+
+3 Retention rail
+================
+
+3.1 Tap switches wired gate for source
+   The NMOS pin order is d g s b, and the divider tap switches were first
+   written d s g. The lvl source then drove 81 uA through two switches and
+   held fb at 0.12 V. The pins were corrected.
+
+3.2 Disabled comparator drew current
+   With the tail off, the output clamp formed a path through the mirror
+   diode, the pair and the clamp (25 uA). Once the clamp was removed, the
+   floating output (0.39 V) biased the buffer inverter into shoot-through
+   (0.7 uA). The mirror is now shut by a PMOS, the tap switches open and the
+   input is grounded while disabled, and set is gated by the enable.
+
+3.3 Regulator tap lagged VDDA during entry
+   One cap_cmim per rhigh unit (six of 0.3 pF in series) was no larger than
+   the rhigh shunt capacitance, and the tap lagged VDDA by about 30 % of the
+   step. There is now one capacitor per divider section, inverse to its
+   resistance (1.18, 2.9 and 0.66 pF). The 0.80 V tap tracks within 1 % and
+   the 0.60 V tap within 2.5 %.
+
+3.4 Pass gate follows VDDA down during entry
+   The Miller capacitor couples the entry ramp (about 2 V/us into 1.5 pF,
+   microamps) into the pass gate, which the nanoamp OTA cannot hold. A
+   settle-driven replica diode (pass-sized PMOS with an 8 MOhm rhigh load)
+   pre-biases the gate through a transmission gate, and the OTA tail is
+   raised eight times during settle. This fix is partial (see 3.9).
+
+3.5 Settle operating point too high
+   A 5 MOhm pre-bias forced about 160 nA through the pass device against an
+   80 nA load with only four times the tail current, and the loop bench
+   settled 80 mV above the level. The pre-bias is now 8 MOhm and the tail
+   eight times iref.
+
+3.6 Phase margin short at 0.60 V
+   With Cc = 1 pF the loop had 45 degrees at tt with deep 1 (crossover
+   24 kHz). Cc was raised to 1.5 pF.
+
+3.7 Sink too fast for the comparator
+   A 10 uA sink ramped VDDA at 7 V/us at tt. The sink now mirrors twice the
+   comparator bias (about 4 uA).
+
+3.8 False trip at enable
+   The grounded comparator input reads below vref for the first nanoseconds
+   after enable, and the latch set at once. The set input now has 20 ns of
+   start-up blanking (rhigh and 0.1 pF).
+
+3.9 Open: settling error up to 120 mV
+   The rail bench misses 30 mV at several corners (ff deep 1 overshoots
+   upward, ss and sf deep 0 sag to 0.74 V). The Miller capacitor drags the
+   pass gate down with VDDA during the ramp by about VDD minus the level,
+   and the fixed replica pre-bias neither holds the gate against that
+   displacement nor knows the load, so the pass current at the trip is off
+   by several times and the 15 to 25 kHz loop takes microseconds to correct
+   it. A low-impedance, load-aware pre-bias during drop is the likely fix.
+   The row stands in the pending list.
+
+3.10 Rail bench step limit
+   With tstep 2 ns a rail run cost 10 minutes, because ngspice takes tstep
+   as the step limit. A 50 ns limit put the trip 100 mV early, and 5 ns
+   agrees with 2 ns within 3 mV at about 4 minutes a run.
+
+4 Simulation
 ============
 
-3.1 Metastable array at the operating point
+4.1 Metastable array at the operating point
    Left free, the operating point put all 256 cells at their metastable
    point, where they draw crowbar current through the rail header (VDDA sat
    at 1.09 V). The pattern bench then stopped at 31.7 ns with "timestep too
-   small". A .nodeset was lost in gmin stepping, and a .ic held the
-   operating point search for minutes. Every macro bench now starts from a
-   power-up state (every q low, benches/stimulus/array_ic.inc) with uic.
+   small". A .nodeset was lost in gmin stepping, and a .ic held gmin stepping
+   for minutes. Every macro bench now sets a power-up state (every q low,
+   benches/stimulus/array_ic.inc) with .ic, and the operating point is found
+   by source stepping (gminsteps=0), which converges in about a minute.
 
-3.2 Timestep too small with the rail header on
-   With the header on, the whole-macro benches still stopped with "timestep
-   too small" (pattern at 31.7 ns at tt, read at 1.7 ns at ss). Removing the
-   header instance cleared it, and so did a tighter reltol of 1e-4, which
-   costs little here. The sign-off options are now method=gear and
-   reltol=1e-4.
+4.2 Starting without an operating point starves the regulator
+   Starting with uic avoided the operating point but left the iref node at
+   0 V, and 16 to 24 nA takes about 10 us to charge its gate capacitance. The
+   regulator was unbiased for most of a bench, and the runs stopped with
+   "timestep too small" at the iref node (read at ss after 5.9 ns, wake at tt
+   after 1.86 us). A tighter reltol of 1e-4 let them through but tripled the
+   time points, and rshunt did not help. The benches no longer use uic.
 
-3.3 Comparison read as a redirection
+4.3 Bias node stalled the entry
+   With a proper operating point the standby bench at ff_1p32V_70C still
+   stopped with "timestep too small" at the iref node 283 ns into the run,
+   during entry, where the tail and the hand-off aid step and couple into the
+   bias node, which carries only nanoamps. A 1 pF kit capacitor from iref to
+   VSS in the OTA holds the node, and the same deck then ran through entry.
+
+4.4 Sweep parameters defined in a deck
+   A deck's own .param deep follows the sign-off parameter line and wins,
+   so the benches never define the parameters that a row sweeps.
+
+4.5 Comparison read as a redirection
    In the ngspice control language ">" redirects output, so "let bit = v >
    0.6" wrote a file and returned the voltage. The benches use "gt".
 
-4 Sequencer
+5 Sequencer
 ===========
 
-4.1 Three state bits cannot decode seven states without a hazard
+5.1 Three state bits cannot decode seven states without a hazard
    An exhaustive search over all codes showed that three bits cannot decode
    the seven sequencer states (active, drain, drop, settle, retain and two
    wake steps) with glitch-free outputs. Four bits can, but need a fifth
@@ -92,7 +175,7 @@ its fix. Figures name the run that made them.
    half of entry were moved to flags on VDDP, which leaves five always-on
    states in three bits. The core reads those flags only where VDDP is on.
 
-4.2 Kit cell models do not load in Icarus
+5.2 Kit cell models do not load in Icarus
    The kit's Verilog cell models drive their internal delayed pins only
    from specify blocks, which Icarus cannot parse. The gate-level run makes a
    copy without the specify blocks, with those pins assigned from the cell

@@ -192,7 +192,7 @@ for {set addr 0} {$addr < 32} {incr addr} {
     write_word $addr [expr {(($row + $addr) & 1) ? 0xFF : 0x00}]
 }
 edge en 0 ret 1
-idle 56
+idle 49
 clock_stop 2e-6
 edge en 0 ret 0
 idle 3
@@ -209,7 +209,7 @@ write_word 6 0x00
 read_word 5
 read_word 6
 edge en 0 ret 1
-idle 56
+idle 49
 clock_stop 500e-9
 edge en 0 ret 1
 set wake_request [expr {$clock_time - $period + 0.5e-9}]
@@ -226,7 +226,7 @@ close $out
 program_start
 idle 3
 edge en 0 ret 1
-idle 56
+idle 49
 clock_stop 30e-6
 edge en 0 ret 1
 write_stimulus $outdir/standby.inc "Deep retention standby stimulus"
