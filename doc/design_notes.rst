@@ -153,13 +153,30 @@ its fix. Figures name the run that made them.
    stopped with "timestep too small" at the iref node 283 ns into the run,
    during entry, where the tail and the hand-off aid step and couple into the
    bias node, which carries only nanoamps. A 1 pF kit capacitor from iref to
-   VSS in the OTA holds the node, and the same deck then ran through entry.
+   VSS in the OTA holds the node, and the same deck then ran through entry
+   (600 ns checked). Section 4.4 shows that this is not a general cure.
 
-4.4 Sweep parameters defined in a deck
+4.4 Open: timestep too small in whole-macro runs
+   With the operating point start, whole-macro runs at tt, ff and fs still
+   stop with "timestep too small", or crawl, while the same decks at ss and
+   sf run through (first CI pass: retention at tt stopped 0.9 us into the
+   run during entry, at ss and sf with deep 1 at the wake 3.7 us in, and the
+   read bench at tt and ff passed its 10 minute limit). ngspice names the
+   iref node each time, but that is only the first node in its order that
+   fails the convergence test, and a 1 pF capacitor there did not cure it.
+   A clamp holding the pass gate at VDD in active mode did not cure it
+   either (read bench at tt, stopped at 40.7 ns). On the retention deck at
+   tt the trapezoidal method ran through the entry where gear stopped
+   (1.3 us checked, 1487 s of CPU), and reltol 1e-4 cleared earlier cases at
+   two to three times the time points. Neither has been run over the
+   corners yet, so the sign-off options are unchanged and the rows that
+   these runs feed stand in the pending list.
+
+4.5 Sweep parameters defined in a deck
    A deck's own .param deep follows the sign-off parameter line and wins,
    so the benches never define the parameters that a row sweeps.
 
-4.5 Comparison read as a redirection
+4.6 Comparison read as a redirection
    In the ngspice control language ">" redirects output, so "let bit = v >
    0.6" wrote a file and returned the voltage. The benches use "gt".
 

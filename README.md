@@ -40,7 +40,7 @@ divider, stops at the level.
 
 ## 2 Results
 
-RESULTS_TABLE
+Figures are from the first full CI pass; the rows and their state are in signoff/pending. Met there: hold_margin (mean minus 3 sigma 173 mV or more), rail_phase_margin (52.7 degrees or more), and wake_to_read, read_access and deep_retention_current at the corners named in the pending list. The retention bench read both patterns back at ss deep 0 and fs, but stopped with timestep too small at tt, so it is pending.
 
 ## 3 Use
 
