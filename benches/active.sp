@@ -4,6 +4,7 @@ Niptide active current bench
 * ============================================================================
 
 .include common/macro.inc
+.include stimulus/array_ic.inc
 .include stimulus/active.inc
 Vdeep deep 0 0
 

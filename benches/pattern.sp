@@ -4,6 +4,7 @@ Niptide pattern bench
 * ============================================================================
 
 .include common/macro.inc
+.include stimulus/array_ic.inc
 .include stimulus/pattern.inc
 Vdeep deep 0 0
 

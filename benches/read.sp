@@ -4,6 +4,7 @@ Niptide read access bench
 * ============================================================================
 
 .include common/macro.inc
+.include stimulus/array_ic.inc
 .include stimulus/read.inc
 Vdeep deep 0 0
 

@@ -4,6 +4,7 @@ Niptide retention bench
 * ============================================================================
 
 .include common/macro.inc
+.include stimulus/retention_ic.inc
 .include stimulus/retention.inc
 Vdeep deep_drive 0 {deep*vdd}
 Rdeep deep_drive deep 500

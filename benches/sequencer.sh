@@ -87,5 +87,5 @@ run_bench() {
   echo "$figure = $value"
 }
 
-run_bench sequencer_tb       sequencer.failures
-run_bench sequencer_reset_tb sequencer.reset_unknowns
+run_bench sequencer_tb       failures
+run_bench sequencer_reset_tb reset_unknowns

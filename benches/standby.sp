@@ -4,6 +4,7 @@ Niptide standby bench
 * ============================================================================
 
 .include common/macro.inc
+.include stimulus/array_ic.inc
 .include stimulus/standby.inc
 Vdeep deep_drive 0 {vdd}
 Rdeep deep_drive deep 500

@@ -4,6 +4,7 @@ Niptide wake bench
 * ============================================================================
 
 .include common/macro.inc
+.include stimulus/array_ic.inc
 .include stimulus/wake.inc
 Vdeep deep_drive 0 {vdd}
 Rdeep deep_drive deep 500

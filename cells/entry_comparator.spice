@@ -9,13 +9,16 @@ Xdinv  drop_n drop   VDD VSS sg13g2_inv_1
 Xen    en     drop_n trip VDD VSS sg13g2_nor2_1
 Xeninv en_n   en     VDD VSS sg13g2_inv_1
 
-* own divider, 200 kOhm, six equal units
-XR1  VDDA c5  VSS rhigh w=0.5u l=11.2u  $ 33 kOhm unit
-XR2  c5   c6  VSS rhigh w=0.5u l=11.2u  $ same unit
-XR3  c6   c8  VSS rhigh w=0.5u l=11.2u  $ same unit
-XR4  c8   c2  VSS rhigh w=0.5u l=11.2u  $ same unit
-XR5  c2   c1  VSS rhigh w=0.5u l=11.2u  $ same unit
-XR6  c1   cb  VSS rhigh w=0.5u l=11.2u  $ same unit
+* own divider, 220 kOhm, six equal rppd units
+* The string is rppd, not rhigh: with rhigh here the retention runs at
+* typical stopped with "timestep too small" at the trip, where the foot opens
+* and the string current stops (design notes, section 4.7).
+XR1  VDDA c5  VSS rppd w=0.5u l=72u  $ 36.7 kOhm unit, 0.18 % foot error
+XR2  c5   c6  VSS rppd w=0.5u l=72u  $ same unit
+XR3  c6   c8  VSS rppd w=0.5u l=72u  $ same unit
+XR4  c8   c2  VSS rppd w=0.5u l=72u  $ same unit
+XR5  c2   c1  VSS rppd w=0.5u l=72u  $ same unit
+XR6  c1   cb  VSS rppd w=0.5u l=72u  $ same unit
 XSd  cb   en  VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  $ foot switch, 0.2 % of the string
 
 * tap select, open while disabled

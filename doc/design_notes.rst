@@ -180,6 +180,50 @@ its fix. Figures name the run that made them.
    In the ngspice control language ">" redirects output, so "let bit = v >
    0.6" wrote a file and returned the voltage. The benches use "gt".
 
+4.7 Comparator divider in rhigh stopped the entry
+   With the sign-off options of gear, reltol 1e-3 and rshunt 1e11, the
+   retention deck at tt_1p20V_27C stopped with "timestep too small" just as
+   the entry comparator tripped (285.7 ns into the run with deep 0, 383 ns
+   with deep 1), when its foot switch opens and the current in its 220 kOhm
+   string stops. Raising the Newton limit (itl4 = 100) or limiting gear to
+   second order left the stop at the same instant, so it is not an iteration
+   limit. On a copy of the deck run to 320 ns, the string as six ideal
+   resistors and the same string in the kit's rppd ran through the trip with
+   about the same 4,900 iterations. An ideal reservoir capacitor in place of
+   the kit part stopped at the same point, and the copies with an ideal
+   blanking resistor and capacitor or an ideal bias resistor had not reached
+   320 ns after 18 minutes of CPU and were stopped. A lone rhigh string opened the same way
+   in a small deck ran without trouble, and its DC curve is smooth through
+   zero bias, so the cause inside the rhigh model was not found. The string
+   is now rppd (six units of 36.7 kOhm); the foot switch is 0.2 % of it as
+   before.
+
+4.8 Matrix factor time
+   With default options the pattern deck at tt spent 232 s of its transient
+   in matrix factoring against 4.7 s once rshunt = 1e11 gave every node a
+   path to ground (1e12 did the same; abstol and vntol alone did not). Each
+   kit resistor carries a thermal node that nothing else connects, the
+   likely reason for a nearly singular matrix. The sign-off options now hold
+   rshunt.
+
+4.9 Trapezoidal rule rang on the MIM series resistors
+   The trapezoidal method ran through the trip where gear stopped, but on
+   the full retention deck at tt the supply current alternated by 25 uA from
+   one time point to the next through the hold, each point took about ten
+   Newton iterations, and the run stopped at the wake (3.10 us, deep 0) or
+   in the reads (3.28 us, deep 1). The active deck stopped at 142 ns and the
+   standby deck at 364 ns. The kit's cap_cmim has 55 mOhm in series with
+   its plate, a femtosecond time constant that the trapezoidal rule does not
+   damp. The sign-off options stay on gear.
+
+4.10 Metastable array in the rail bench
+   The rail bench set the cell states with .nodeset, which source stepping
+   discards, so all 256 cells started at their metastable point (q and qb
+   near 0.50 V) and drew 76 uA through the header; the load-1 runs stopped
+   with "timestep too small". The cell states are now set with .ic, and the
+   load-1 runs at ss, tt, fs and ff with deep 0 or 1 ran through
+   (`signoff sim`, rail bench, before the change of section 4.7).
+
 5 Sequencer
 ===========
 

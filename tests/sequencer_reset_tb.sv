@@ -137,7 +137,7 @@ module sequencer_reset_tb;
     repeat (CYCLES_AFTER) @(negedge clk);
 
     $display("sequencer reset samples = %0d", samples);
-    $display("sequencer.reset_unknowns = %0d", unknowns);
+    $display("reset_unknowns = %0d", unknowns);
     $finish;
   end
 

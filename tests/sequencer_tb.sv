@@ -424,7 +424,7 @@ module sequencer_tb;
 
     cycles(5);
     $display("sequencer checks = %0d", checks);
-    $display("sequencer.failures = %0d", failures);
+    $display("failures = %0d", failures);
     $finish;
   end
 

@@ -4,9 +4,6 @@
 
 .include ../../spice/niptide.spice
 
-* power-up state of the array
-.include ../stimulus/array_ic.inc
-
 * supplies and references
 Vdd  vdd 0 {vdd}
 Iref vdd iref {iref}
