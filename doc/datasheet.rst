@@ -38,7 +38,14 @@ VDD, VSS   supply             1.08 to 1.32 V
 
 The timing rules below apply to the synchronous pins. The ret and deep pins
 are not synchronised inside the macro, so they must meet the setup and hold
-times of the sequencer's always-on flip-flops.
+times of the sequencer's always-on flip-flops; a ret that changes inside the
+window may leave the state flip-flops split between wake and retention. The
+values cover the kit's slow Liberty (1.08 V, 125 C) for sg13g2_dfrbpq_1, which
+gives up to 0.83 ns of setup and 0.31 ns of hold over its slew and load
+table, with margin for the clock buffer inside the macro. They were read
+from the Liberty file, not simulated at the macro pins. The wake bench drops
+ret 0.5 ns after a clock edge, the latest change that the hold rule allows,
+so its wake time includes the wait for the next edge.
 
 =====================================================  ===========
 Rule                                                   Value
