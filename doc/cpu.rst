@@ -5,24 +5,75 @@ Niptide simulation CPU budget
 1 Measured runs
 ===============
 
-The figures below come from the sign-off run of the first full CI pass
-(`bash .ci/run` on a clean clone, this configuration, eight runs at a time on
-eight cores). CPU is ngspice's total analysis time of one run, and time
-points are the transient points that ngspice reports. Runs that stopped early
-give the CPU up to the stop.
+The figures below come from the sign-off run of commit 325a96f on this
+machine (`signoff run signoff/niptide.toml`, eight runs at a time on eight
+cores; the spec check took 4,482 s in all). CPU is ngspice's transient
+analysis time of one run, read from the rusage lines in its log; time points
+are accepted and rejected points, and iterations are Newton iterations of
+the transient. A run that stopped gives its figures up to the stop. A run
+that passed its limit printed nothing, so only its state is given. The rail,
+loop and hold decks print no rusage, so they are not in the table. Watching
+the same run, the rail runs at load 1 took about 4 to 8 minutes each and
+those at load 0 seconds, and the 800 hold runs about ten minutes in all.
 
-CPU_TABLE
+=========  ===================  =======  =========  ========  ===========  ===================
+Bench      Run                  CPU, s   Accepted   Rejected  Iterations   State
+=========  ===================  =======  =========  ========  ===========  ===================
+read       tt_1p20V_27C           132.9        805       196         4540  ran through
+read       ff_1p32V_70C           139.0        827       211         4598  ran through
+read       sf_1p08V_0C            127.5        783       159         4342  ran through
+read       fs_1p32V_70C           359.6        111        23         3478  stopped at 40.5 ns
+read       ss_1p08V_0C                -          -         -            -  passed 10 minutes
+pattern    tt_1p20V_27C           366.7       2196       590        13070  ran through
+pattern    ff_1p32V_70C           390.4       2278       662        13516  ran through
+pattern    sf_1p08V_0C            391.8       1033       225        14288  stopped at 0.222 us
+pattern    fs_1p32V_70C           353.7        111        23         3478  stopped at 40.5 ns
+pattern    ss_1p08V_0C                -          -         -            -  passed 15 minutes
+pattern    tt samples 1, 5-10   336-570  2200-2217   524-622  13022-13393  ran through
+pattern    tt samples 2, 3, 4         -          -         -            -  passed 15 minutes
+active     tt_1p20V_27C           262.1       1624       426         9616  ran through
+retention  tt deep 0              962.0       6766      1388        36215  ran through
+retention  tt deep 1              981.1       6818      1416        36795  ran through
+retention  ff deep 0              982.1       6909      1568        37537  ran through
+retention  fs deep 0             1240.1       6866      1510        37454  ran through
+retention  sf deep 1              732.8       3000       241        28736  stopped at 3.12 us
+retention  ss deep 1              381.1       1176       157        15464  stopped at 0.444 us
+retention  sf deep 0              178.6        260        60         5444  stopped at 85.5 ns
+retention  ff, fs deep 1; ss 0        -          -         -            -  passed 25 minutes
+wake       tt_1p20V_27C           546.1       4519       518        19660  ran through
+wake       ff_1p32V_70C           554.0       4550       572        19729  ran through
+wake       sf_1p08V_0C            527.5       4464       400        19225  ran through
+wake       fs_1p32V_70C           650.1       4542       557        19794  ran through
+wake       ss_1p08V_0C           2169.0       1709       241        20844  stopped at 0.506 us
+standby    tt_1p20V_27C           656.8       8443       273        23301  ran through
+standby    ff_1p32V_70C           646.3       8450       291        23266  ran through
+standby    sf_1p08V_0C            667.2       8416       201        23186  ran through
+standby    fs_1p32V_70C           767.7       8458       307        23370  ran through
+standby    ss_1p08V_0C           2167.1       1067       128        13878  stopped at 0.424 us
+=========  ===================  =======  =========  ========  ===========  ===================
 
-2 Budget
+2 Per cycle
+===========
+
+At tt a clocked cycle of the whole macro costs about 18 s of CPU in the
+pattern bench (20 cycles, 367 s), 17 s in the read bench (8 cycles) and
+17.5 s in the active bench (15 cycles). Entry cycles with the periphery
+clock gated cost less: the retention run (91 clocked cycles and 2 us of
+hold) costs 962 s, about 10.6 s a cycle with the hold included, and the
+wake run (64 cycles and 0.5 us of hold) 546 s. The standby run is mostly
+30 us of hold at the 5 ns step limit (about 6,000 points) and costs 657 s.
+
+3 Budget
 ========
 
-The plan allows 30 minutes of CPU for one ngspice run and about 9 hours for a
-whole sign-off run. Every whole-macro run costs about 15 to 25 s of CPU a
-clock cycle, because each of the roughly 3,100 PSP devices is evaluated at
-every time point, whether it switches or not, and each clock edge brings 100
-to 150 time points. Gating the periphery clock in entry therefore saves
-little simulation time. A retention run (3 reset cycles, 32 writes, 50 entry
-cycles, 2 us of hold with the clock stopped, 3 wake cycles and 32 reads)
-costs 26 to 35 minutes where it completes, which is over the 30 minute
-budget. This is written in the pending list. The bench minutes in
-signoff/niptide.toml are set from these runs with room for a loaded machine.
+No ngspice run may take more than 25 minutes of CPU, and a whole sign-off
+run should take under 75 minutes on 8 cores. The retention bench now starts
+from the checkerboard and writes two words (one on the ret edge) instead of
+all 32, which removed 30 write cycles (about 640 ns of simulated time); the
+rail bench leaves the array out at load 0 (11 s instead of about 4 minutes
+a run, same figures at tt deep 0). The bench minutes in signoff/niptide.toml
+are set from the table: retention, wake and standby 25, pattern 15, read
+and active 10, rail 15, loop 5. The runs that pass their limit or stop late
+(retention ff and fs deep 1, ss deep 0; wake, standby, read and pattern at
+ss; three pattern samples) cost about 200 minutes of CPU for no figure,
+the largest waste left; they stand in the pending list under numerics.

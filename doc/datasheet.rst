@@ -96,7 +96,23 @@ W+3.
 4 Characteristics
 =================
 
-CHARACTERISTICS
+Figures from the sign-off run of commit 325a96f, on the schematic (no
+layout is drawn yet). A corner left out stopped or passed its time limit in
+simulation; the pending list says which.
+
+=====================================  ===============  ==========================  =================
+Characteristic                         Limit            Simulated                   Corners
+=====================================  ===============  ==========================  =================
+clk rise to dout (read access)         at most 5 ns     1.77 to 2.88 ns             tt ff sf
+wake request to first correct read     at most 100 ns   81.4 to 82.5 ns             tt ff sf fs
+deep-retention current (0.60 V)        at most 0.6 uA   0.104 to 0.428 uA           tt ff sf fs
+active current, write and read 50 MHz  at most 100 uA   97.8 uA                     tt
+bitcell hold margin at 0.50 V          at least 30 mV   173.2 mV or more (3 sigma)  ss ff, 0 and 70 C
+rail settling error from 1 us          at most 30 mV    9.7 to 109.7 mV (unmet)     all five
+regulator phase margin                 at least 50 deg  52.6 to 71.2 deg            19 of 20 runs
+entry, drop to trip                    --               112 to 325 ns               all five
+=====================================  ===============  ==========================  =================
+
 
 5 Hold-failure probability
 ==========================

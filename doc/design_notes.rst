@@ -168,9 +168,11 @@ its fix. Figures name the run that made them.
    either (read bench at tt, stopped at 40.7 ns). On the retention deck at
    tt the trapezoidal method ran through the entry where gear stopped
    (1.3 us checked, 1487 s of CPU), and reltol 1e-4 cleared earlier cases at
-   two to three times the time points. Neither has been run over the
-   corners yet, so the sign-off options are unchanged and the rows that
-   these runs feed stand in the pending list.
+   two to three times the time points. Sections 4.7 to 4.9 follow this up:
+   with rshunt and the comparator divider in rppd, every whole-macro run at
+   tt and every one at ff that finished ran through (sign-off run of
+   325a96f), while runs at ss, sf and fs still stop, mostly during entry or
+   in the first cycles, and stand in the pending list.
 
 4.5 Sweep parameters defined in a deck
    A deck's own .param deep follows the sign-off parameter line and wins,

@@ -40,7 +40,40 @@ divider, stops at the level.
 
 ## 2 Results
 
-Figures are from the first full CI pass; the rows and their state are in signoff/pending. Met there: hold_margin (mean minus 3 sigma 173 mV or more), rail_phase_margin (52.7 degrees or more), and wake_to_read, read_access and deep_retention_current at the corners named in the pending list. The retention bench read both patterns back at ss deep 0 and fs, but stopped with timestep too small at tt, so it is pending.
+Figures are from the sign-off run of commit 325a96f on this machine
+(`signoff run signoff/niptide.toml`, eight runs at a time on eight cores,
+4,482 s for the spec check). Every row of the locked limits is listed; a row
+that is not met stands in `signoff/pending` with its reason. "stop" is a run
+that ngspice ended with "timestep too small", "limit" one that passed its
+time limit; both count as unmet. All figures are on the schematic: no layout
+is drawn yet.
+
+| Row | Limit | ss_1p08V_0C | tt_1p20V_27C | ff_1p32V_70C | sf_1p08V_0C | fs_1p32V_70C | State |
+|-----|-------|-------------|--------------|--------------|-------------|--------------|-------|
+| read_access | at most 5 ns | limit | 2.34 | 1.77 | 2.88 | stop | pending |
+| retention_bit_errors, deep 0 | 0 | limit | 0 | 0 | stop | 0 | pending |
+| retention_bit_errors, deep 1 | 0 | stop | 0 | limit | stop | limit | pending |
+| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 108.0 | 46.2 | 109.7 | 71.6 | 89.5 | pending (unmet) |
+| rail_phase_margin (least of 4) | at least 50 deg | 56.3 | 54.7 | 56.0 | 58.8; off level at deep 0 load 1 | 52.6 | pending |
+| hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 192.9 / 173.2 | - | - | met |
+| wake_to_read | at most 100 ns | stop | 82.0 | 81.4 | 82.5 | 81.7 | pending |
+| deep_retention_current | at most 0.6 uA | stop | 0.120 | 0.428 | 0.104 | 0.204 | pending |
+| deep_retention_current_stretch | at most 0.3 uA | stop | 0.120 | 0.428 | 0.104 | 0.204 | stretch, unmet at ff |
+| active_current | at most 100 uA | - | 97.8 | - | - | - | met |
+| function_typical | 0 bit errors | - | 0 | - | - | - | met |
+| function_corners | 0 bit errors | limit | 0 | 0 | stop | stop | pending |
+| function_mismatch (10 samples) | 0 bit errors | - | 7 samples 0, 3 limit | - | - | - | pending |
+| rail_settling_mismatch (own row, 4 samples) | at most 30 mV | - | 54.3 (mean + 3 sigma) | - | - | - | pending (unmet) |
+| model_access_agreement | at most 15 % | - | no model yet | - | - | - | pending |
+| sequencer_bench, sequencer_reset | 0 | - | 0, 0 | - | - | - | met |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | - | no flow yet | - | - | - | pending |
+| column_read_access (niptide_column) | at most 5 ns | - | column not drawn | - | - | - | pending |
+
+The retention bench at tt_1p20V_27C reads both patterns back with no bit
+error: the checkerboard held 2 us at the 0.80 V level (VDDA 0.770 V at the
+end of the hold) and its inverse at the 0.60 V level (VDDA 0.637 V), 32 words
+each, with the word written on the ret edge among them. The hold levels sit
+30 to 37 mV off the level, the rail_settling error that is still open.
 
 ## 3 Use
 
