@@ -45,8 +45,10 @@ Figures are from the sign-off run of commit 325a96f on this machine
 4,482 s for the spec check). Every row of the locked limits is listed; a row
 that is not met stands in `signoff/pending` with its reason. "stop" is a run
 that ngspice ended with "timestep too small", "limit" one that passed its
-time limit; both count as unmet. All figures are on the schematic: no layout
-is drawn yet.
+time limit; both count as unmet. The wake and standby runs at ss stopped
+after crawling in that run and passed their limit in the clean-clone CI run
+of commit e64f1c5 (73 minutes in all, SIGNOFF OPEN on both configurations).
+All figures are on the schematic: no layout is drawn yet.
 
 | Row | Limit | ss_1p08V_0C | tt_1p20V_27C | ff_1p32V_70C | sf_1p08V_0C | fs_1p32V_70C | State |
 |-----|-------|-------------|--------------|--------------|-------------|--------------|-------|
