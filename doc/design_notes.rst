@@ -226,6 +226,15 @@ its fix. Figures name the run that made them.
    load-1 runs at ss, tt, fs and ff with deep 0 or 1 ran through
    (`signoff sim`, rail bench, before the change of section 4.7).
 
+4.11 Pass-gate clamp made the retention run crawl
+   A PMOS (0.5/0.5 um) holding the pass gate at VDD while the header is on
+   was tried against the kick of VDDA into the gate at the wake. On a
+   shortened retention deck at tt (30 entry cycles, 0.3 us hold, two reads)
+   the run without it finished in about 5 minutes, and the one with it had
+   not finished after 22 minutes of CPU and was stopped. The clamp was not
+   kept. The same deck with the trapezoidal method showed VDDP at 0.44 V in
+   the hold instead of collapsing; that is not looked into yet.
+
 5 Sequencer
 ===========
 
