@@ -2,6 +2,8 @@ Niptide retention bench
 * ============================================================================
 * retention.sp  Checkerboard or inverse held at a retention level
 * ============================================================================
+* At deep 1 the stimulus inverts din and swaps the two words of each row in
+* the read-back, so the data read are the same at both levels.
 
 .include common/macro.inc
 .include stimulus/retention_ic.inc
@@ -19,12 +21,6 @@ save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6
 + v(xdut.xper.xbit6.dl) v(xdut.xper.xbit6.dlb) v(xdut.xper.xbit7.dl) v(xdut.xper.xbit7.dlb)
 + v(deep) v(xdut.vdda)
 tran 5e-9 $&tstop
-.endc
-
-.control
-meas tran deep_level find v(deep) at=1e-9
-meas tran supply find v(vdd) at=10e-9
-let flip = deep_level gt (supply / 2)
 .endc
 
 .include common/check_reads.inc

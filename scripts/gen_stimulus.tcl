@@ -13,22 +13,29 @@ set sources  {clk rst_n en we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 
 # ----------------------------------------------------------------------------
 # A program is a list of edges. Each edge holds the pin values that the
 # rising clock edge samples, and the inputs change half a period earlier.
+# dout is the value that the data outputs hold: the last read, or 0 after
+# reset and from the edge that samples ret high on (iso clamps dout low, and
+# the data latches are cleared on the wake). Each read records it as the
+# prior value, which the read check needs to see every changing bit swing.
 
 proc program_start {} {
-    global program state clock_time memory reads hold_window
+    global program state clock_time memory reads hold_window dout
     set program {}
     set hold_window {}
     set memory [dict create]
     set reads {}
+    set dout 0
     set clock_time 20e-9
-    set state [dict create en 0 we 0 addr 0 din 0 ret 0 ret_delay {}]
+    set state [dict create en 0 we 0 addr 0 din 0 ret 0 ret_delay {} deep_swap 0]
 }
 
+# deep_swap 1 inverts addr0 by the pin deep on that edge (see write_stimulus).
 proc edge {args} {
-    global program state clock_time period
-    set state [dict merge $state [dict create ret_delay {}] $args]
+    global program state clock_time period dout
+    set state [dict merge $state [dict create ret_delay {} deep_swap 0] $args]
     lappend program [dict merge $state [dict create time $clock_time]]
     set clock_time [expr {$clock_time + $period}]
+    if {[dict get $state ret]} { set dout 0 }
 }
 
 proc idle {count} {
@@ -41,10 +48,25 @@ proc write_word {addr data} {
     edge en 1 we 1 addr $addr din $data
 }
 
-proc read_word {addr} {
-    global memory reads clock_time
-    lappend reads [list $clock_time [dict get $memory $addr]]
-    edge en 1 we 0 addr $addr
+proc read_word {addr args} {
+    global memory reads clock_time dout
+    set data [dict get $memory $addr]
+    lappend reads [list $clock_time $data $dout]
+    set dout $data
+    edge en 1 we 0 addr $addr {*}$args
+}
+
+# Stops with an error unless every read so far differs in every bit from
+# what dout held before it, so that each read shows a swing on every dout.
+proc require_full_swing {bench} {
+    global reads
+    foreach read $reads {
+        lassign $read time data prior
+        if {($data ^ $prior) != 0xFF} {
+            error [format "%s: the read at %.5g s gives 0x%02X after 0x%02X, not a swing on every bit" \
+                $bench $time $data $prior]
+        }
+    }
 }
 
 proc clock_stop {duration} {
@@ -78,52 +100,56 @@ proc pin_value {entry pin} {
     }
 }
 
-proc pwl_points {pin} {
+# The level of a pin as the source writes it: din inverted by deep in a bench
+# that asks for it, and addr0 on an edge marked deep_swap.
+proc pin_level {pin value inverted} {
+    if {$inverted} {
+        return [expr {$value ? "{vdd*(1-deep)}" : "{vdd*deep}"}]
+    }
+    return [expr {$value ? "{vdd}" : "0"}]
+}
+
+# Returns time and level pairs of the pin's source.
+proc pwl_points {pin invert_by_deep} {
     global program period edge
-    set points [list 0 0]
-    set level 0
     if {$pin eq "rst_n"} {
-        return [list 0 0 10e-9 0 [expr {10e-9 + $edge}] 1]
+        return [list 0 0 10e-9 0 [expr {10e-9 + $edge}] {{vdd}}]
     }
     if {$pin eq "clk"} {
+        set points [list 0 0]
         foreach entry $program {
             set rise [dict get $entry time]
-            lappend points $rise 0 [expr {$rise + $edge}] 1
+            lappend points $rise 0 [expr {$rise + $edge}] {{vdd}}
             set fall [expr {$rise + $period / 2}]
-            lappend points $fall 1 [expr {$fall + $edge}] 0
+            lappend points $fall {{vdd}} [expr {$fall + $edge}] 0
         }
         return $points
     }
+    set din_inverted [expr {$invert_by_deep && [string match din* $pin]}]
+    set level [pin_level $pin 0 $din_inverted]
+    set points [list 0 $level]
     foreach entry $program {
-        set value [pin_value $entry $pin]
-        if {$value == $level} { continue }
+        set inverted [expr {$din_inverted || ($pin eq "addr0" && [dict get $entry deep_swap])}]
+        set next [pin_level $pin [pin_value $entry $pin] $inverted]
+        if {$next eq $level} { continue }
         set change [expr {[dict get $entry time] - $period / 2}]
         if {$pin eq "ret" && [dict get $entry ret_delay] ne ""} {
             set change [dict get $entry ret_delay]
         }
-        lappend points $change $level [expr {$change + $edge}] $value
-        set level $value
+        lappend points $change $level [expr {$change + $edge}] $next
+        set level $next
     }
     return $points
 }
 
 proc write_stimulus {path title {invert_by_deep 0}} {
-    global sources reads program clock_time hold_window
+    global sources reads program clock_time hold_window period
     set out [open_generated $path $title]
     puts $out "* pin drivers, 500 Ohm source impedance"
     foreach pin $sources {
-        set points {}
-        foreach {time value} [pwl_points $pin] {
-            if {$invert_by_deep && [string match din* $pin]} {
-                set level [expr {$value ? "{vdd*(1-deep)}" : "{vdd*deep}"}]
-            } else {
-                set level [expr {$value ? "{vdd}" : "0"}]
-            }
-            lappend points [format "%.5g" $time] $level
-        }
         puts $out "V$pin ${pin}_drive 0 pwl("
-        foreach {time value} $points {
-            puts $out "+ $time $value"
+        foreach {time level} [pwl_points $pin $invert_by_deep] {
+            puts $out "+ [format "%.5g" $time] $level"
         }
         puts $out "+ )"
         puts $out "R$pin ${pin}_drive $pin 500"
@@ -132,6 +158,7 @@ proc write_stimulus {path title {invert_by_deep 0}} {
     puts $out ".control"
     set last [dict get [lindex $program end] time]
     puts $out "let tstop = [format %.5g [expr {$last + 20e-9}]]"
+    puts $out "let tperiod = [format %.5g $period]"
     if {[llength $hold_window]} {
         puts $out "let thold_start = [format %.5g [lindex $hold_window 0]]"
         puts $out "let thold_end = [format %.5g [lindex $hold_window 1]]"
@@ -144,6 +171,11 @@ proc write_stimulus {path title {invert_by_deep 0}} {
             set bits {}
             foreach read $reads { lappend bits [expr {([lindex $read 1] >> $bit) & 1}] }
             puts $out "compose expect$bit values $bits"
+        }
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set bits {}
+            foreach read $reads { lappend bits [expr {([lindex $read 2] >> $bit) & 1}] }
+            puts $out "compose prior$bit values $bits"
         }
     }
     puts $out ".endc"
@@ -165,6 +197,7 @@ write_word 30 0xFF
 read_word 30
 read_word 31
 idle 1
+require_full_swing read
 write_stimulus $outdir/read.inc "Read access stimulus"
 
 # pattern: both mux sides, both polarities, far and near rows
@@ -190,11 +223,18 @@ idle 1
 write_stimulus $outdir/pattern.inc "Write and read pattern stimulus"
 
 # retention: physical checkerboard, held with the clock stopped, read back;
-# the bench inverts din and the expected data when deep is 1. The array
-# starts with the checkerboard (retention_ic.inc) except words 0 and 30, which
-# start inverted and are written here: word 0 on an ordinary edge and word 30
-# on the edge that samples ret, the case of the ret-edge rule. Writing all 32
-# words instead cost 640 ns of simulated time for no added check.
+# the bench inverts din when deep is 1. The array starts with the
+# checkerboard (retention_ic.inc) except words 0 and 30, which start inverted
+# and are written here: word 0 on an ordinary edge and word 30 on the edge
+# that samples ret, the case of the ret-edge rule. Writing all 32 words
+# instead cost 640 ns of simulated time for no added check.
+#
+# The two words of a row hold inverse data (0x00 and 0xFF), so the read-back
+# takes each row's two words in the order that makes every read the inverse
+# of the one before it, starting with 0xFF after iso's 0x00. At deep 1 the
+# array holds the inverse, and the read-back swaps the two words of each row
+# (addr0 inverted by deep), so the data read, and the expected values, are
+# the same at both levels.
 proc checker_word {addr} {
     set row [expr {$addr >> 1}]
     return [expr {(($row + $addr) & 1) ? 0xFF : 0x00}]
@@ -210,12 +250,24 @@ idle 49
 clock_stop 2e-6
 edge en 0 ret 0
 idle 3
-for {set addr 0} {$addr < 32} {incr addr} { read_word $addr }
+for {set row 0} {$row < 16} {incr row} {
+    set pair [list [expr {2 * $row}] [expr {2 * $row + 1}]]
+    if {([dict get $memory [lindex $pair 0]] ^ [dict get $memory [lindex $pair 1]]) != 0xFF} {
+        error "retention: the words of row $row are not inverse, so the swap at deep 1 would read other data"
+    }
+    if {([dict get $memory [lindex $pair 0]] ^ $dout) != 0xFF} { set pair [lreverse $pair] }
+    foreach addr $pair { read_word $addr deep_swap 1 }
+}
 idle 1
+require_full_swing retention
 write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" 1
 
-# wake: the word read after wake differs from the last read before entry;
-# ret falls 0.5 ns after an edge, the latest legal change
+# wake: every read, before entry and after wake, is the inverse of what dout
+# held before it (iso clamps dout low in retention). ret falls 0.5 ns after
+# an edge, the latest change that the hold rule allows. From the wake edge W
+# the host holds a read of word 5 (0xFF) until ready; the macro first serves
+# it on W+3, and then reads 0x00 and 0xFF, so a read served early, or a stale
+# dout, shows as a bit error.
 program_start
 idle 3
 write_word 5 0xFF
@@ -228,7 +280,12 @@ clock_stop 500e-9
 edge en 0 ret 1
 set wake_request [expr {$clock_time - $period + 0.5e-9}]
 edge en 1 we 0 addr 5 ret 0 ret_delay $wake_request
-for {set i 0} {$i < 5} {incr i} { edge en 1 we 0 addr 5 ret 0 }
+edge en 1 we 0 addr 5
+edge en 1 we 0 addr 5
+read_word 5
+read_word 6
+read_word 5
+require_full_swing wake
 write_stimulus $outdir/wake.inc "Wake stimulus"
 set out [open $outdir/wake.inc a]
 puts $out ".control"

@@ -1,62 +1,62 @@
 * ============================================================================
 * check_reads.inc  Counts read bit errors and the smallest sense input
 * ============================================================================
-* Needs tread, expect0 to expect7 and flip (1 inverts the expected data).
+* Needs tperiod, tread (the clock edge of each read), expect0 to expect7 (the
+* data read) and prior0 to prior7 (what dout holds before that edge: the last
+* read, or 0 after reset or iso), all written by scripts/gen_stimulus.tcl.
+*
+* A bit is read correctly when dout holds the expected value 1 ns before the
+* next clock edge and, where the expected value differs from the prior one,
+* dout still held the prior value at the clock edge of the read, so that it
+* crossed half VDD in the right direction after that edge. A stale value left
+* by iso or by the last read therefore counts as an error. Where a bench reads
+* a bit that keeps its value (the pattern bench's mixed words), only the level
+* can be checked; the generator makes every read of the read, wake and
+* retention benches differ in every bit from what dout held before it.
 
 .control
 let bit_errors = 0
 let failed = 0
 let sense_min = 10
+let swing_bits = 0
+let level_bits = 0
 meas tran vdd_level find v(vdd) at=10e-9
 let half = vdd_level / 2
 let k = 0
 while k < length(tread)
-  let sample = tread[k] + 15e-9
-  let nrise = k + 1
+  let edge_at = tread[k]
+  let sample = tread[k] + tperiod - 1e-9
   let tsae = -1
-  meas tran tsae when v(xdut.xper.sae)=0.5 rise=$&nrise
-  if tsae lt 0
-    let failed = failed + 1
+  meas tran tsae when v(xdut.xper.sae)=0.5 rise=1 td=$&edge_at
+  let failed = failed + (tsae lt 0) + (tsae gt sample)
+
+  * data at the end of the cycle, and at the clock edge of the read
+  let got = 0
+  let want = 0
+  let before = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7
+    let ev = expect$bit
+    let pv = prior$bit
+    let bit_want = ev[k]
+    let bit_prior = pv[k]
+    let lend = -1
+    let ledge = -1
+    meas tran lend find v(dout$bit) at=$&sample
+    meas tran ledge find v(dout$bit) at=$&edge_at
+    let failed = failed + (lend lt -0.5) + (ledge lt -0.5)
+    let swing = abs(bit_want - bit_prior)
+    let wrong = abs((lend gt half) - bit_want) + swing * abs((ledge gt half) - bit_prior)
+    let bit_errors = bit_errors + (wrong gt 0)
+    let swing_bits = swing_bits + swing
+    let level_bits = level_bits + 1 - swing
+    let got = got + weight * (lend gt half)
+    let want = want + weight * bit_want
+    let before = before + weight * (ledge gt half)
+    let weight = weight * 2
   end
-
-  * data at the end of the cycle
-  let b0 = -1
-  meas tran b0 find v(dout0) at=$&sample
-  let failed = failed + (b0 lt -0.5)
-  let bit_errors = bit_errors + abs((b0 gt half) - abs(expect0[k] - flip))
-  let b1 = -1
-  meas tran b1 find v(dout1) at=$&sample
-  let failed = failed + (b1 lt -0.5)
-  let bit_errors = bit_errors + abs((b1 gt half) - abs(expect1[k] - flip))
-  let b2 = -1
-  meas tran b2 find v(dout2) at=$&sample
-  let failed = failed + (b2 lt -0.5)
-  let bit_errors = bit_errors + abs((b2 gt half) - abs(expect2[k] - flip))
-  let b3 = -1
-  meas tran b3 find v(dout3) at=$&sample
-  let failed = failed + (b3 lt -0.5)
-  let bit_errors = bit_errors + abs((b3 gt half) - abs(expect3[k] - flip))
-  let b4 = -1
-  meas tran b4 find v(dout4) at=$&sample
-  let failed = failed + (b4 lt -0.5)
-  let bit_errors = bit_errors + abs((b4 gt half) - abs(expect4[k] - flip))
-  let b5 = -1
-  meas tran b5 find v(dout5) at=$&sample
-  let failed = failed + (b5 lt -0.5)
-  let bit_errors = bit_errors + abs((b5 gt half) - abs(expect5[k] - flip))
-  let b6 = -1
-  meas tran b6 find v(dout6) at=$&sample
-  let failed = failed + (b6 lt -0.5)
-  let bit_errors = bit_errors + abs((b6 gt half) - abs(expect6[k] - flip))
-  let b7 = -1
-  meas tran b7 find v(dout7) at=$&sample
-  let failed = failed + (b7 lt -0.5)
-  let bit_errors = bit_errors + abs((b7 gt half) - abs(expect7[k] - flip))
-
-  let got = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half) + 64 * (b6 gt half) + 128 * (b7 gt half)
-  let want = abs(expect0[k] - flip) + 2 * abs(expect1[k] - flip) + 4 * abs(expect2[k] - flip) + 8 * abs(expect3[k] - flip) + 16 * abs(expect4[k] - flip) + 32 * abs(expect5[k] - flip) + 64 * abs(expect6[k] - flip) + 128 * abs(expect7[k] - flip)
   let when_ns = tread[k] * 1e9
-  echo "read at $&when_ns ns: word $&got, expected $&want"
+  echo "read at $&when_ns ns: word $&got, expected $&want, dout at the edge $&before"
 
   * data-line split when the sense amplifiers fire
   if tsae gt 0
@@ -112,4 +112,5 @@ while k < length(tread)
   let k = k + 1
 end
 let min_sense_mv = sense_min * 1000
+echo "read check: $&swing_bits bits checked by their swing after the edge, $&level_bits by level alone"
 .endc
