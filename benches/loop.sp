@@ -15,11 +15,9 @@ Vref   vref_s 0     {vref}
 Rref   vref_s vref  1k
 Vhdr   hdr_s  0     {vdd}
 Vdrop  drop_s 0     0
-Vset   set_s  0     0
 Vlvl   lvl_s  0     {deep*vdd}
 Rhdr   hdr_s  hdr_n  1k
 Rdrop  drop_s drop   1k
-Rset   set_s  settle 1k
 Rlvl   lvl_s  lvl    1k
 
 * ----------------------------------------------------------------------------
@@ -29,7 +27,7 @@ Xheader  vddr vdda hdr_n                                rail_header
 Xpass    vddr vdda gate                                 pass_device
 Xota     vddr 0 gate fbin vref iref tail                ota
 Xdivider vdda 0 vddr fbdiv lvl                          reg_divider
-Xaid     vddr 0 gate tail iref settle                   handoff_aid
+Xaid     vddr 0 gate drop lvl                           handoff_aid
 Xcomp    vddr 0 vdda vref drop lvl trip en nbias        entry_comparator
 Xsink    vdda 0 en nbias                                entry_sink
 
@@ -402,42 +400,10 @@ set pm_ret = "$&pm"
 set fc_ret = "$&fc"
 set dc_ret = "$&dcg"
 
-* hand-off aid on
-alter vset dc = vsup
-op
-let level = 0.8 - 0.2*deep
-let vop = v(vdda)
-if abs(vop - level) > 0.05
-    echo loop: ERROR operating point off the level
-    print vop
-    quit 1
-end
-ac dec 20 10 100meg
-let gain = -v(fbdiv)/v(fbin)
-let gain_db = db(gain)
-let phase_deg = 180/pi*cph(gain)
-let fc = -1
-let pc = -1000
-meas ac fc when gain_db=0 fall=1
-if fc < 0
-    echo loop: ERROR no crossover
-    quit 1
-end
-meas ac pc find phase_deg at=$&fc
-if pc < -999
-    echo loop: ERROR phase not found
-    quit 1
-end
-let pm = 180 + pc
-set pm_aid = "$&pm"
-set fc_aid = "$&fc"
-
 echo phase_margin_deg = $pm_ret
 echo crossover_hz = $fc_ret
 echo dc_gain_db = $dc_ret
 echo vdda_op_v = $vop_ret
-echo phase_margin_settle_deg = $pm_aid
-echo crossover_settle_hz = $fc_aid
 .endc
 
 .end

@@ -25,17 +25,15 @@ Rref   vref_s vref  1k
 * Sequencer stimulus
 * ----------------------------------------------------------------------------
 * Drop ends at the entry time-out plus synchronisation, the latest case, and
-* settle 16 cycles later. VDDP is switched off one cycle after that.
+* VDDP is switched off 17 cycles after that, at the end of settle.
 Vhdr   hdr_s  0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
 Vdrop  drop_s 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd} {t0+660n} {vdd} {t0+660n+tedge} 0)
-Vset   set_s  0 pwl(0 0 {t0} 0 {t0+tedge} {vdd} {t0+980n} {vdd} {t0+980n+tedge} 0)
 Vlvl   lvl_s  0 pwl(0 0 {t0} 0 {t0+tedge} {deep*vdd})
 Vpsw   psw_s  0 pwl(0 0 {t0+1000n} 0 {t0+1000n+tedge} {vdd})
 Viso   iso_s  0 {vdd}
 Vpre   pre_s  0 0
 Rhdr   hdr_s  hdr_n  1k
 Rdrop  drop_s drop   1k
-Rset   set_s  settle 1k
 Rlvl   lvl_s  lvl    1k
 Rpsw   psw_s  psw_n  1k
 Riso   iso_s  iso    1k
@@ -44,7 +42,7 @@ Rpre   pre_s  pre_n  1k
 * ----------------------------------------------------------------------------
 * Rail under test
 * ----------------------------------------------------------------------------
-Xrail  vddr 0 vdda vref iref hdr_n drop settle lvl trip rail
+Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
 Xtrip  trip_y trip vdd 0 sg13g2_inv_1
 
 * ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@
 * Always-on control and rails
 * ----------------------------------------------------------------------------
 xseq clk rst_n ret deep trip hdr_n psw_n iso prst_n drop settle lvl ready VDD VDDP VSS sequencer
-xrail VDD VSS VDDA vref iref hdr_n drop settle lvl trip rail
+xrail VDD VSS VDDA vref iref hdr_n drop lvl trip rail
 xpsw VDD VDDP psw_n VSS periph_switch
 
 * ----------------------------------------------------------------------------
