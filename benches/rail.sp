@@ -460,11 +460,13 @@ if level - vmin > vhigh - level
   let settle_error_mv = 1e3*(level - vmin)
 end
 let idd_na = irail*1e9
+let level_error_mv = 1e3*(vfin - level)
 echo settle_error_mv = $&settle_error_mv
 echo vdda_min_v = $&vlow
 echo vdda_trip_v = $&vtrip
 echo trip_ns = $&trip_ns
 echo vdda_final_v = $&vfin
+echo level_error_mv = $&level_error_mv
 echo idd_na = $&idd_na
 .endc
 
