@@ -12,7 +12,7 @@ XSCHEM_CELLS := bitcell
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice) \
             build/spice/sequencer.spice
 
-.PHONY: all netlists array decoder stimulus test signoff clean
+.PHONY: all netlists array decoder stimulus retention_load test signoff clean
 
 all: netlists
 
@@ -45,6 +45,9 @@ decoder: scripts/gen_row_decoder.tcl
 
 stimulus: scripts/gen_stimulus.tcl
 	tclsh scripts/gen_stimulus.tcl benches/stimulus
+
+retention_load: scripts/gen_retention_load.tcl
+	tclsh scripts/gen_retention_load.tcl benches/common/retention_load.inc
 
 test:
 	tclsh tests/run_tests.tcl
