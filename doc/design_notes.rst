@@ -113,20 +113,44 @@ its fix. Figures name the run that made them.
    after enable, and the latch set at once. The set input now has 20 ns of
    start-up blanking (rhigh and 0.1 pF).
 
-3.9 Open: settling error up to 120 mV
-   The rail bench misses 30 mV at several corners (ff deep 1 overshoots
-   upward, ss and sf deep 0 sag to 0.74 V). The Miller capacitor drags the
-   pass gate down with VDDA during the ramp by about VDD minus the level,
-   and the fixed replica pre-bias neither holds the gate against that
-   displacement nor knows the load, so the pass current at the trip is off
-   by several times and the 15 to 25 kHz loop takes microseconds to correct
-   it. A low-impedance, load-aware pre-bias during drop is the likely fix.
-   The row stands in the pending list.
+3.9 Settling error up to 120 mV
+   The rail bench missed 30 mV at several corners (ff deep 1 overshot to
+   0.71 V, ss and sf deep 0 sagged to 0.74 V). The Miller capacitor dragged
+   the pass gate down with VDDA during the ramp, the replica diode of one
+   pass device held it through about 450 kOhm, and its current
+   (VDD - Vsg)/8 MOhm did not follow the load. The hand-off aid is now a
+   replica of 32 pass devices carrying (VDD - Vsg) over an rhigh string, about
+   10 kOhm at the gate, switched onto the gate while drop is high. The OTA
+   tail is no longer raised. From the trip to RETAIN the loop is the
+   retention loop, and while drop is high the gate is held and there is no
+   loop. At load 0 the five corners gave 4.5 to 32.3 mV (ff deep 0 worst), at
+   load 1 the runs at ff, tt, ss and fs gave 9.2 to 17.1 mV (`signoff sim`,
+   rail bench, before the shared retention load of section 4.12).
 
 3.10 Rail bench step limit
    With tstep 2 ns a rail run cost 10 minutes, because ngspice takes tstep
    as the step limit. A 50 ns limit put the trip 100 mV early, and 5 ns
    agrees with 2 ns within 3 mV at about 4 minutes a run.
+
+3.11 Large replica slewed after the trip
+   A first replica of 32 pass devices at L = 10 um carried about 5 pF of
+   gate. Its node started near VDD and slewed down at the replica current
+   for most of a microsecond, and through Cc it pulled VDDA from 0.773 V at
+   the trip to 0.737 V at ss_1p08V_0C deep 0. The pass device and the
+   replica are now 2 um long, which leaves about 1 pF, and the same run
+   stayed within 25.6 mV.
+
+3.12 Transmission-gate leakage into the pass gate
+   With a 4 um / 0.13 um transmission gate, its off leakage from the floating
+   replica node into the pass gate at ff_1p32V_70C was comparable with the
+   24 nA OTA tail, and VDDA settled 8 mV low. The gate is now 0.5 um long and
+   the settled error at ff is under 2 mV.
+
+3.13 Releasing the gate at the trip
+   Holding the gate only while the sink runs (until the trip) instead of
+   while drop is high raised the errors at load 0 to 13.6 to 45.3 mV, because
+   the gate was released while still displaced by the ramp. The hold lasts
+   while drop is high.
 
 4 Simulation
 ============
@@ -224,7 +248,8 @@ its fix. Figures name the run that made them.
    near 0.50 V) and drew 76 uA through the header; the load-1 runs stopped
    with "timestep too small". The cell states are now set with .ic, and the
    load-1 runs at ss, tt, fs and ff with deep 0 or 1 ran through
-   (`signoff sim`, rail bench, before the change of section 4.7).
+   (`signoff sim`, rail bench, before the change of section 4.7). The .ic
+   lines have since been replaced by the fading pull of section 4.12.
 
 4.11 Pass-gate clamp made the retention run crawl
    A PMOS (0.5/0.5 um) holding the pass gate at VDD while the header is on
@@ -234,6 +259,25 @@ its fix. Figures name the run that made them.
    not finished after 22 minutes of CPU and was stopped. The clamp was not
    kept. The same deck with the trapezoidal method showed VDDP at 0.44 V in
    the hold instead of collapsing; that is not looked into yet.
+
+4.12 Cell states at a plain operating point
+   The loop bench set the cell states with .nodeset, which source stepping
+   drops, so at sf_1p08V_0C deep 0 load 1 the cells sat at their metastable
+   point and VDDA settled at 0.748 V, off the level. A plain op ignores .ic.
+   The shared retention load now pulls every q and qb to its stored level
+   through 100 MOhm at the operating point and fades the pull out by 50 ns,
+   so the op lands with every cell in its state and the transient runs free.
+   A 10 GOhm pull did not steer the op (q and qb at 0.247 V and 20 uA through
+   the rail at ff_1p32V_70C deep 1 load 1). The loop bench then gave 76.4
+   degrees at sf_1p08V_0C deep 0 load 1 (`signoff sim`, loop bench).
+
+4.13 VDDP collapses slowly at typical
+   With the macro's own periphery switch in the rail bench, VDDP falls to
+   7 mV by the end of the run at ff_1p32V_70C but only to 0.84 V at
+   tt_1p20V_27C, although its operating point in retention is 6.5 mV. The
+   1.3 pF of decoupling discharges through the periphery leakage alone, so
+   the tt load-1 current of the rail bench is an early-retention value
+   (`signoff sim`, rail bench, tt_1p20V_27C deep 0 load 1).
 
 5 Sequencer
 ===========
