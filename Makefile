@@ -12,7 +12,7 @@ XSCHEM_CELLS := bitcell
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice) \
             build/spice/sequencer.spice
 
-.PHONY: all netlists array decoder stimulus test signoff clean
+.PHONY: all netlists array decoder stimulus test signoff crossings startup clean
 
 all: netlists
 
@@ -51,6 +51,17 @@ test:
 
 signoff: netlists
 	signoff run signoff/niptide.toml
+
+# block benches at the crossings of the ranges, outside CI
+crossings: netlists
+	tclsh scripts/crossings.tcl
+
+# bias start-up from iref = 0, then the first entry at the settling time
+startup: netlists
+	signoff sim signoff/niptide.toml startup -j 2 --samples 0 --at deep=0 \
+	    --out build/startup/bias
+	signoff sim benches/first_entry.toml first_entry -j 2 --corner ss_1p08V_0C \
+	    --samples 0 --at deep=0,1 --at tentry=29e-6 --out build/startup/entry
 
 clean:
 	rm -rf build
