@@ -43,8 +43,10 @@ Rload  vdda   0     1e12
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* The 5 ns step limit of the rail bench keeps the comparator decision
-* resolved during the ramp.
+* The step limits of the rail bench: 5 ns, and 1 ns through entry for the
+* trip latch.
+Vguard guard  0     pulse(0 1m {t0} 0.5n 0.5n 0 1n 1500)
+Rguard guard  0     1k
 .save v(vdda) v(trip) v(iref)
 
 .csparam deep = {deep}

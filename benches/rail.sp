@@ -53,6 +53,11 @@ Xtrip  trip_y trip vdd 0 sg13g2_inv_1
 * Analysis
 * ----------------------------------------------------------------------------
 * The 5 ns step limit keeps the comparator decision resolved during the ramp.
+* Through entry the pulse train below holds the step to 1 ns: at 5 ns the
+* trip latch jumped to its other state or to its balance point within one
+* step (ff, 1.08 V, 70 C), and gear held it there.
+Vguard guard  0     pulse(0 1m {t0} 0.5n 0.5n 0 1n 1500)
+Rguard guard  0     1k
 .save v(vdda) v(trip) v(xrail.gate) i(vrail)
 
 .csparam deep = {deep}

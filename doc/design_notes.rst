@@ -265,11 +265,12 @@ its fix. Figures name the run that made them.
    drops, so at sf_1p08V_0C deep 0 load 1 the cells sat at their metastable
    point and VDDA settled at 0.748 V, off the level. A plain op ignores .ic.
    The shared retention load now pulls every q and qb to its stored level
-   through 100 MOhm at the operating point and fades the pull out by 50 ns,
+   through 10 MOhm at the operating point and fades the pull out by 50 ns,
    so the op lands with every cell in its state and the transient runs free.
    A 10 GOhm pull did not steer the op (q and qb at 0.247 V and 20 uA through
-   the rail at ff_1p32V_70C deep 1 load 1). The loop bench then gave 76.4
-   degrees at sf_1p08V_0C deep 0 load 1 (`signoff sim`, loop bench).
+   the rail at ff_1p32V_70C deep 1 load 1), and 100 MOhm left the cells off
+   their state at sf_1p08V_0C deep 1 load 1. With 10 MOhm the loop bench
+   gave 67.3 degrees there (`signoff sim`, loop bench).
 
 4.13 VDDP collapses slowly at typical
    With the macro's own periphery switch in the rail bench, VDDP falls to
