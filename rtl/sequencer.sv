@@ -26,9 +26,17 @@ module sequencer (
   logic pending;
   logic dropped;
   logic done;
+  logic core_clk;
+
+  sequencer_clock_gate gate (
+    .clk    (clk),
+    .retain (psw_n),
+    .ret    (ret),
+    .gclk   (core_clk)
+  );
 
   sequencer_core core (
-    .clk     (clk),
+    .clk     (core_clk),
     .rst_n   (rst_n),
     .ret     (ret),
     .deep    (deep),
@@ -57,6 +65,57 @@ module sequencer (
     .dropped (dropped),
     .done    (done)
   );
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Always-on clock gate (VDD)
+// ----------------------------------------------------------------------------
+// In RETAIN the clock of the always-on flops is held high while ret is high,
+// so a clock that the host leaves running switches none of their nodes.
+// retain is psw_n, the glitch-free decode of RETAIN.
+//
+//   gclk = clk | hold        hold = retain & ret & gclk
+//
+// hold closes the gate and holds itself through gclk, so it can only rise
+// while gclk is high: just after the edge that enters RETAIN, once the state
+// flops have switched and while clk is still high, so that gclk is already
+// high and stays there. It falls at once when ret falls or the state leaves
+// RETAIN (rst_n). While clk is high gclk then does not move; while clk is
+// low gclk falls, which a rising-edge flop ignores. Either way the first
+// rising gclk edge after the wake request is the next rising edge of clk,
+// which samples ret low as an ungated clock would, so the wake keeps its
+// timing. A ret that falls and rises again between two edges cannot close
+// the gate again before the next rising clk edge, so no extra gclk edge can
+// race the next-state logic, which reads ret too; that edge samples ret high
+// and the state stays in RETAIN.
+//
+// The gate is three kit cells in a fixed form, so that synthesis cannot
+// restructure the loop. clk drives only the or2 input B, whose pull-up lies
+// between the off pull-up of A and the output, so no node that connects to
+// VDD switches while the gate is closed. The gate delays the core clock by
+// one or2 delay, which adds to the hold time of ret and deep. The
+// behavioural form is for RTL simulation only.
+
+module sequencer_clock_gate (
+  input  logic clk,
+  input  logic retain,
+  input  logic ret,
+  output logic gclk
+);
+
+  logic hold;
+
+`ifdef SYNTHESIS
+  logic hold_n;
+
+  sg13g2_nand3_1 keep (.Y(hold_n), .A(retain), .B(ret), .C(gclk));
+  sg13g2_inv_1   hold_inv (.Y(hold), .A(hold_n));
+  sg13g2_or2_1   clock_or (.X(gclk), .A(hold), .B(clk));
+`else
+  assign hold = retain & ret & gclk;
+  assign gclk = clk | hold;
+`endif
 
 endmodule
 

@@ -19,7 +19,8 @@ foreach cell $dont_use {
 
 # Read and elaborate
 yosys read_liberty -lib $liberty
-yosys read_slang rtl/sequencer.sv --top sequencer --keep-hierarchy
+# SYNTHESIS selects the kit cells of the always-on clock gate.
+yosys read_slang -D SYNTHESIS rtl/sequencer.sv --top sequencer --keep-hierarchy
 yosys hierarchy -check -top sequencer
 
 # Generic synthesis
@@ -31,8 +32,9 @@ yosys synth -top sequencer -nofsm
 # read_slang names each kept module after its instance, so the plain names
 # are restored here for the netlist converter.
 foreach {elaborated plain} {
-  sequencer_core$sequencer.core     sequencer_core
-  sequencer_count$sequencer.counter sequencer_count
+  sequencer_clock_gate$sequencer.gate sequencer_clock_gate
+  sequencer_core$sequencer.core       sequencer_core
+  sequencer_count$sequencer.counter   sequencer_count
 } {
   yosys rename $elaborated $plain
   yosys chtype -map $elaborated $plain sequencer

@@ -113,6 +113,28 @@ module sequencer_tb;
   end
 
   // --------------------------------------------------------------------------
+  // Always-on clock gate
+  // --------------------------------------------------------------------------
+  // The core flops run from dut.core_clk, which the gate holds high in RETAIN
+  // while ret is high. Every rising edge of it must be a rising edge of clk,
+  // so that no edge races the next-state logic; held_toggles counts its
+  // changes over a stretch of retention with the clock running.
+
+  realtime clk_rise_at = -1.0;
+  int      held_toggles = 0;
+  bit      held_watch = 1'b0;
+
+  always @(posedge clk) clk_rise_at = $realtime;
+
+  always @(posedge dut.core_clk) begin
+    checks++;
+    if (dut.core_clk === 1'b1 && $realtime != clk_rise_at)
+      fail($sformatf("core clock edge %0.1f ns after the clk edge", $realtime - clk_rise_at));
+  end
+
+  always @(dut.core_clk) if (held_watch) held_toggles++;
+
+  // --------------------------------------------------------------------------
   // Reference model
   // --------------------------------------------------------------------------
 
@@ -269,9 +291,38 @@ module sequencer_tb;
 
   // Wakes with ret low on the next edge W and checks the wake steps.
   task automatic wake(input string what);
-    int wake_edge;
     @(negedge clk);
     ret = 1'b0;
+    wake_steps(what);
+  endtask
+
+  // Wakes with ret falling the given time after a rising clk edge, so that
+  // the wake edge W is the next rising edge: 0.5 ns is the hold time, while
+  // clk is high, and 2 * HALF - 1 ns the setup time, while clk is low. The
+  // first rising edge of the core clock after the request must be W.
+  task automatic wake_after_edge(input string what, input realtime delay);
+    realtime request;
+    realtime first_core_edge;
+    @(posedge clk);
+    #(delay);
+    ret = 1'b0;
+    request = $realtime;
+    fork
+      begin
+        @(posedge dut.core_clk);
+        first_core_edge = $realtime;
+      end
+      wake_steps(what);
+    join
+    checks++;
+    if (first_core_edge != request - delay + 2 * HALF)
+      fail($sformatf("%s: first core clock edge %0.1f ns after the request, expected %0.1f",
+                     what, first_core_edge - request, 2 * HALF - delay));
+  endtask
+
+  // Checks the wake steps from the edge W that samples ret low.
+  task automatic wake_steps(input string what);
+    int wake_edge;
     @(posedge clk);
     #1;
     wake_edge = edges;
@@ -362,6 +413,25 @@ module sequencer_tb;
     full_entry(1'b1, 30, "trip at time-out");
     wake("wake after trip at time-out");
 
+    // Clock running in retention: the core clock holds still while ret is
+    // high, and ret pulses low between two edges do not wake the macro.
+    full_entry(1'b1, 4, "clock running deep 1");
+    retain_with_clock("clock running");
+    ret_pulse(2 * HALF - 6, 3, "ret pulse while clk low");
+    ret_pulse(0.5, 3, "ret pulse while clk high");
+    ret_pulse(HALF - 2, 4, "ret pulse across the falling edge");
+    retain_with_clock("after ret pulses");
+    wake_after_edge("wake at the hold time, clk high", 0.5);
+    cycles(2);
+    full_entry(1'b0, -1, "clock running deep 0");
+    retain_with_clock("clock running deep 0");
+    wake_after_edge("wake at the setup time, clk low", 2 * HALF - 1);
+    cycles(2);
+    full_entry(1'b1, 0, "clock running, wake mid-cycle");
+    retain_with_clock("before mid-cycle wake");
+    wake_after_edge("wake mid-cycle, clk low", HALF + 3);
+    cycles(2);
+
     // Wake during entry
     request_entry(1'b1, -1, entry_edge);
     cycles(4);
@@ -427,6 +497,45 @@ module sequencer_tb;
     $display("failures = %0d", failures);
     $finish;
   end
+
+  // --------------------------------------------------------------------------
+  // Retention with the clock running
+  // --------------------------------------------------------------------------
+
+  // Runs 40 cycles in RETAIN with ret high and checks that the core clock
+  // did not change.
+  task automatic retain_with_clock(input string what);
+    checks++;
+    if (psw_n !== 1'b1 || ret !== 1'b1) fail({what, ": not in retention"});
+    held_toggles = 0;
+    held_watch = 1'b1;
+    cycles(40);
+    held_watch = 1'b0;
+    checks++;
+    if (held_toggles != 0)
+      fail($sformatf("%s: core clock changed %0d times in retention", what, held_toggles));
+    checks++;
+    if (dut.core_clk !== 1'b1) fail({what, ": core clock not held high"});
+  endtask
+
+  // Pulls ret low for width ns from delay ns after a rising clk edge, inside
+  // one cycle, and checks that the macro stays in retention with the core
+  // clock held again after the next edge.
+  task automatic ret_pulse(input realtime delay, input realtime width, input string what);
+    @(posedge clk);
+    #(delay);
+    ret = 1'b0;
+    #(width);
+    ret = 1'b1;
+    @(posedge clk);
+    #1;
+    checks++;
+    if (psw_n !== 1'b1 || hdr_n !== 1'b1 || iso !== 1'b1 || prst_n !== 1'b1)
+      fail({what, ": left retention"});
+    checks++;
+    if (dut.core_clk !== 1'b1) fail({what, ": core clock not held after the next edge"});
+    cycles(2);
+  endtask
 
   // --------------------------------------------------------------------------
   // Reset in every state
