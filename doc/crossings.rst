@@ -44,33 +44,29 @@ error). Its results at the crossings are given in the following table.
 =====================  ====  ===============  =============  =======  ===========
 Crossing               deep  Settling error   Level error    Trip     Lowest VDDA
 =====================  ====  ===============  =============  =======  ===========
-ss_1p08V_0C_typ        0     22.3 mV          0.1 mV         105 ns   0.772 V
-ss_1p08V_0C_typ        1     6.2 mV           0.4 mV         224 ns   0.585 V
-ff_1p08V_70C_typ       0     **302.5 mV**     -9.5 mV        93 ns    0.490 V
-ff_1p08V_70C_typ       1     18.5 mV          -1.4 mV        201 ns   0.597 V
-ff_1p32V_70C_wcs       0     **31.1 mV**      -1.3 mV        211 ns   0.799 V
-ff_1p32V_70C_wcs       1     25.4 mV          -0.5 mV        332 ns   0.589 V
-ss_1p08V_0C_bcs        0     29.9 mV          -0.3 mV        83 ns    0.762 V
-ss_1p08V_0C_bcs        1     5.3 mV           0.1 mV         169 ns   0.586 V
+ss_1p08V_0C_typ        0     28.2 mV          0.1 mV         108 ns   0.767 V
+ss_1p08V_0C_typ        1     7.3 mV           0.4 mV         224 ns   0.585 V
+ff_1p08V_70C_typ       0     9.5 mV           -2.1 mV        95 ns    0.794 V
+ff_1p08V_70C_typ       1     17.2 mV          -1.4 mV        201 ns   0.600 V
+ff_1p32V_70C_wcs       0     28.7 mV          -1.3 mV        211 ns   0.805 V
+ff_1p32V_70C_wcs       1     24.2 mV          -0.5 mV        332 ns   0.602 V
+ss_1p08V_0C_bcs        0     **32.5 mV**      -0.4 mV        84 ns    0.762 V
+ss_1p08V_0C_bcs        1     6.7 mV           0.1 mV         169 ns   0.585 V
 =====================  ====  ===============  =============  =======  ===========
 
-Two cases miss the 30 mV. At ff, 1.08 V and 70 C with deep 0 the rail trips
-at 0.800 V and then falls to 0.490 V. It is still at 0.498 V after the first
-microsecond and has only recovered to 0.790 V after 50 us. At ff, 1.32 V and
-70 C with wcs passives the deep 0 rail overshoots to 0.831 V, 1.1 mV beyond
-the limit. The level error is met everywhere.
+One case misses the 30 mV. At ss, 1.08 V and 0 C with bcs passives the
+deep 0 rail trips 33 mV below the level, because the sink ramps faster
+through the low-resistance comparator divider, and the pass device, held at
+about the load current, takes the first microseconds to bring VDDA back.
+The level error is met everywhere.
 
-The deep 0 case at ff and 1.08 V was run again from the deck that the
-target wrote, with the latch nodes saved. The comparator sets the trip
-latch at 93 ns, but trip lowers en at once, which clamps the comparator
-output and withdraws set before the latch has resolved. The two NOR gates
-of the latch then sit at their balance point (trip and trip_n both at
-0.535 V) until drop falls at 660 ns, and en stays at 0.46 V. The sink is
-therefore left half on and draws VDDA down to 0.490 V, while the rail draws
-68 uA from VDD. Holding set until the latch has resolved (taking the
-comparator shut-down from the delayed en_d, or a latch that favours trip)
-is the likely fix. The overshoot at ff, 1.32 V with wcs passives belongs to
-the open hand-off of the pass gate (design notes, section 3.9).
+An earlier run of the same target, before the rail bench held its step to
+1 ns through entry, gave 302.5 mV at ff, 1.08 V, 70 C with deep 0. With a
+5 ns step the trip latch of the entry comparator jumped within one step to
+its other state, or to its balance point with trip and trip_n both at
+0.535 V, and gear held it there, so the sink stayed half on. The bench now
+places a pulse train that holds the step to 1 ns for 1.5 us from entry, and
+the case gives 9.5 mV (design notes, section 4.14).
 
 3 Regulator loop
 ================
@@ -85,14 +81,14 @@ Crossing               deep  Phase margin  Crossover  DC gain
 ss_1p08V_0C_typ        0     77.2 deg      12.7 kHz   54.9 dB
 ss_1p08V_0C_typ        1     68.3 deg      16.4 kHz   56.0 dB
 ff_1p08V_70C_typ       0     78.6 deg      11.7 kHz   51.9 dB
-ff_1p08V_70C_typ       1     70.7 deg      15.1 kHz   52.9 dB
+ff_1p08V_70C_typ       1     70.7 deg      15.1 kHz   53.0 dB
 ff_1p32V_70C_wcs       0     71.9 deg      15.1 kHz   54.5 dB
-ff_1p32V_70C_wcs       1     60.2 deg      18.9 kHz   55.1 dB
+ff_1p32V_70C_wcs       1     60.4 deg      18.9 kHz   55.2 dB
 ss_1p08V_0C_bcs        0     79.3 deg      14.1 kHz   54.5 dB
 ss_1p08V_0C_bcs        1     72.0 deg      18.3 kHz   55.7 dB
 =====================  ====  ============  =========  =======
 
-Every case meets 50 degrees. The least margin is 60.2 degrees at deep 1
+Every case meets 50 degrees. The least margin is 60.4 degrees at deep 1
 with fast transistors, high supply and wcs passives.
 
 4 Bitcell hold

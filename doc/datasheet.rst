@@ -43,7 +43,10 @@ window may leave the state flip-flops split between wake and retention. The
 values cover the kit's slow Liberty (1.08 V, 125 C) for sg13g2_dfrbpq_1, which
 gives up to 0.83 ns of setup and 0.31 ns of hold over its slew and load
 table, with margin for the clock buffer inside the macro. They were read
-from the Liberty file, not simulated at the macro pins. The wake bench drops
+from the Liberty file, not simulated at the macro pins. The clock gate of
+the always-on logic delays its clock by one or2 delay, at most 0.18 ns in
+the slow Liberty, which the 0.5 ns hold covers for clock transitions up to
+about 2 ns. The wake bench drops
 ret 0.5 ns after a clock edge, the latest change that the hold rule allows,
 so its wake time includes the wait for the next edge.
 
@@ -77,13 +80,22 @@ next read.
 Retention is requested on the edge E that samples ret high. Ready falls on
 E, and an access registered on E completes. On E+1 the sequencer latches
 deep into lvl, raises iso, opens the rail header and raises drop and settle.
-The sink discharges VDDA until the entry comparator trips at the level. The
-latched trip turns off the sink and the comparator's own divider at once,
-so VDDA is not drained if the clock stops early. The trip is synchronised on
+The sink discharges VDDA until the entry comparator trips at the level.
+While drop is high the pass gate is held by a replica of 32 pass devices
+carrying about 32 times the retention load, so the regulator takes over
+near its working point when drop falls. The latched trip turns off the sink
+and the comparator's own divider at once, so VDDA is not drained if the
+clock stops early. The trip is synchronised on
 VDDP and ends drop, N_ENTER = 32 cycles being only a time-out. Settle stays
 high for 16 more cycles, then VDDP is switched off. The clock may stop 49
 cycles after E. While iso is high the periphery clock is gated, so the
-periphery rests precharged through entry and wake.
+periphery rests precharged through entry and wake. In retention the clock
+of the always-on logic is held too, so a clk left running adds at most
+0.1 uA to the retention current (under 0.001 uA simulated at every corner).
+
+After power-up, ret must not be sampled high until 40 us after iref is
+applied, so that the regulator bias has settled (28.9 us at 16 nA, ss,
+1.08 V, 0 C, startup bench).
 
 3.3 Wake
 --------

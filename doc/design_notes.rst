@@ -280,6 +280,18 @@ its fix. Figures name the run that made them.
    the tt load-1 current of the rail bench is an early-retention value
    (`signoff sim`, rail bench, tt_1p20V_27C deep 0 load 1).
 
+4.14 Trip latch held at its balance point
+   The crossing run at ff, 1.08 V, 70 C gave 302.5 mV with deep 0, because
+   the trip latch of the entry comparator jumped within one 5 ns step to its
+   other state or to its balance point (trip and trip_n both 0.535 V), and
+   gear, which damps an unstable mode at a large step, held it there with the
+   sink half on. Shutting the comparator 20 ns after the sink, so that set
+   stays until the latch resolves, did not cure it (ss_1p08V_0C deep 0 then
+   fell to 0.38 V) and was dropped. The rail benches now hold the step to
+   1 ns for 1.5 us from entry with a pulse train on a spare node, and the
+   case gives 9.5 mV (`make crossings`). The whole-macro benches run at a
+   1 ns step throughout.
+
 5 Sequencer
 ===========
 
@@ -297,3 +309,22 @@ its fix. Figures name the run that made them.
    from specify blocks, which Icarus cannot parse. The gate-level run makes a
    copy without the specify blocks, with those pins assigned from the cell
    inputs.
+
+5.3 Always-on clock gated in retention
+   With the host's clock left running in retention, the four always-on
+   flip-flops drew 3.9 uA from VDD at ff, 1.32 V, 70 C, against the 0.6 uA
+   limit. Their clock now passes a gate inside the sequencer,
+   gclk = clk | hold with hold = psw_n & ret & gclk, which holds gclk high in
+   RETAIN while ret is high. The running clock then adds -0.0008 uA at ff and
+   under 0.001 uA at every corner (retention_clock bench). A latch-based kit
+   gate toggles its own clock nodes and added 0.72 uA. An AND gate would have
+   to open while clk is high, since ret falls just after an edge, and the edge
+   it makes there races the next-state logic, which also reads ret. The OR
+   gate opens without an edge, and hold feeds back through gclk, so a ret
+   pulse between two edges cannot close the gate before the next clk edge.
+   The gate is three kit cells named in the RTL so that synthesis keeps the
+   loop. It costs about 7.5 nA of standby current at ff (0.428 to 0.436 uA)
+   and 1.7 uA of active current at tt (97.8 to 99.5 uA against 100 uA),
+   because the or2 charges the flop clock pins from VDD, and it adds one or2
+   delay (at most 0.18 ns in the slow Liberty) to the hold time of ret and
+   deep.
