@@ -77,3 +77,36 @@ and active 10, rail 15, loop 5. The runs that pass their limit or stop late
 (retention ff and fs deep 1, ss deep 0; wake, standby, read and pattern at
 ss; three pattern samples) cost about 200 minutes of CPU for no figure,
 the largest waste left; they stand in the pending list under numerics.
+
+4 Sign-off options
+==================
+
+The options were `method=gear reltol=1e-3 gminsteps=0 rshunt=1e11` and are
+now `method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 gminsteps=0
+rshunt=1e11`, the relaxed current and voltage tolerances that the kit's
+maintainers use on large sg13g2 decks. The read bench was run with both on
+the same netlist (commit f0ccbf2 before the merge of the clock gate, deck
+written by `signoff sim`, run with ngspice alone), as the following table
+shows. CPU is the transient analysis time and was taken on a loaded machine,
+so only the points and iterations compare closely.
+
+=====================  =======  ==================  ========  ========  ==========  ======
+Run                    Options  Access              Accepted  Rejected  Iterations  CPU, s
+=====================  =======  ==================  ========  ========  ==========  ======
+read tt_1p20V_27C      old      2.3396 ns           805       196       4540        191.5
+read tt_1p20V_27C      new      2.3397 ns           805       197       4379        131.4
+read fs_1p32V_70C      old      stopped at 40.5 ns  111       23        3478        533.2
+read fs_1p32V_70C      new      2.0575 ns           813       194       4356        137.0
+=====================  =======  ==================  ========  ========  ==========  ======
+
+At typical the figures agree to 0.1 ps and the time points are the same.
+At fs the old options stopped with "timestep too small" just after the clock
+edge at 40 ns, where the new ones ran through. The stop there is fragile: the
+same deck also ran through with the old options when the Iref and Vref
+lines were moved to its end, or with the trapezoidal rule (2.1755 ns), and
+an ideal resistor in place of every rhigh and rppd left it unchanged. Gmin
+stepping in place of source stepping was also tried for the operating point;
+it took 20 s instead of 220 s at fs but 547 s at ss on a later netlist, and
+was not taken. The retention run at sf_1p08V_0C deep 0 still stopped at
+85.5 ns with the new options, and at 251.7 ns with the 1 pF capacitor at iref
+removed, so the new options are not a cure for every stop.

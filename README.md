@@ -10,10 +10,11 @@ full speed within 100 ns. Its main figure is the deep-retention current.
 Both retention levels come from supply-voltage scaling: the cell's hold
 margin is found by Monte Carlo at the slow and fast corners, hot and cold,
 and 100 mV is added for supply noise and regulation error. The retention rail
-is a five-transistor OTA driving a long PMOS pass device, with an rhigh
+is a five-transistor OTA driving a PMOS pass device, with an rhigh
 divider that selects the level and carries the minimum load. Entry is made
 prompt by a current sink that an entry comparator, on its own low-resistance
-divider, stops at the level.
+divider, stops at the level. Through the ramp the pass gate is held by a
+replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 1 Block diagram
 
@@ -26,7 +27,7 @@ divider, stops at the level.
         ├─────────────┼──┴──── VDDA      ┌─────┴──────────────────┐
         │             │         │        │ input registers        │
   vref ─┴─► 5T OTA ◄──┴─ rhigh divider   │ row decoder, WL driver │
-  iref ───► bias, hand-off aid (settle)  │ timing chain           │
+  iref ───► bias    hand-off aid (drop)  │ timing chain           │
                                 │        │ precharge, column mux  │
   entry comparator ◄── own divider       │ write driver, SA, dout │
         └─► trip ─► sink (drop)          └─────┬──────────────────┘
@@ -98,6 +99,11 @@ CI (`.ci/run`) builds every netlist from source, runs `make test`, runs
 `signoff run` whole on each configuration in `signoff/` and prints
 `signoff/pending`.
 
+Two runs stay outside CI, with their results recorded in `doc/`:
+
+    make crossings   rail, loop and hold benches at the crossings of the ranges (doc/crossings.rst)
+    make startup     regulator bias start-up from iref = 0, then a first entry (doc/startup.rst)
+
 ## 4 Layout of the repository
 
 The table below lists where each part lives.
@@ -108,7 +114,7 @@ The table below lists where each part lives.
 | spice/ | levels above the leaves: array, periphery, rail, macro top |
 | rtl/ | sequencer in SystemVerilog |
 | benches/ | ngspice decks and the sequencer testbench script |
-| scripts/ | butterfly extractor, netlist and stimulus generators, synthesis |
+| scripts/ | butterfly extractor, netlist, stimulus and retention-load generators, synthesis, crossing runs |
 | tests/ | tcltest cases of the extractor, Icarus testbenches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | doc/ | datasheet, design notes, design review, CPU table |
