@@ -84,11 +84,14 @@ the largest waste left; they stand in the pending list under numerics.
 The options were `method=gear reltol=1e-3 gminsteps=0 rshunt=1e11` and are
 now `method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 gminsteps=0
 rshunt=1e11`, the relaxed current and voltage tolerances that the kit's
-maintainers use on large sg13g2 decks. The read bench was run with both on
-the same netlist (commit f0ccbf2 before the merge of the clock gate, deck
-written by `signoff sim`, run with ngspice alone), as the following table
-shows. CPU is the transient analysis time and was taken on a loaded machine,
-so only the points and iterations compare closely.
+maintainers use on large sg13g2 decks. The read bench was run with both, as
+the following table shows. The two typical runs share one deck, written by
+`signoff sim` at commit 416b5b4 and rerun with ngspice alone under the new
+options. The two fs runs do not share a netlist: the old-option stop is from
+commit dbb7c69 and the new-option run from commit e2519c3, which changed the
+hand-off aid, so that pair shows only that the stop is gone there. CPU is
+the transient analysis time on a loaded machine, so only the points and
+iterations compare closely.
 
 =====================  =======  ==================  ========  ========  ==========  ======
 Run                    Options  Access              Accepted  Rejected  Iterations  CPU, s
