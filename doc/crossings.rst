@@ -21,14 +21,14 @@ ff_1p32V_70C_wcs       ff       1.32 V  70 C   wcs         24 nA
 ss_1p08V_0C_bcs        ss       1.08 V  0 C    bcs         16 nA
 =====================  =======  ======  =====  ==========  =====
 
-Every figure in this document comes from one run of the command below on
-the schematic netlists. It runs the rail and loop benches at load 0 with
-deep 0 and 1, and the hold bench with 40 mismatch samples of the fixed seed,
-through ``signoff sim benches/crossings.toml`` with two runs at a time. The
-full 200-sample hold run stays with the sign-off. Each crossing's header,
-logs and the summary are written to build/crossings/. The target exits with
-an error while any row is missed or any run fails, and it took about
-2.5 minutes here.
+Every figure in this document comes from one run of the command below, at
+commit f0ccbf2, on the schematic netlists. It runs the rail and loop benches
+at load 0 with deep 0 and 1, and the hold bench with 40 mismatch samples of
+the fixed seed, through ``signoff sim benches/crossings.toml`` with two runs
+at a time. The full 200-sample hold run stays with the sign-off. Each
+crossing's header, logs and the summary are written to build/crossings/.
+The target exits with an error while any row is missed or any run fails,
+and it took about 2.5 minutes here.
 
 ::
 
