@@ -78,6 +78,16 @@ and active 10, rail 15, loop 5. The runs that pass their limit or stop late
 ss; three pattern samples) cost about 200 minutes of CPU for no figure,
 the largest waste left; they stand in the pending list under numerics.
 
+In the clean-clone CI run of commit f0ccbf2 the whole run took 2 h 2 min
+(spec check 6,696 s), over the 120 minute CI limit. The retention runs that
+completed took about 24 minutes each and the others passed 25 minutes, the
+standby runs at sf and fs passed 25 minutes against 13 to 14 for the others,
+the read run at fs passed 10 minutes (it takes about 20 with eight runs at a
+time), and the new ten-sample rail mismatch row at load 1 added ten runs of
+about 12 minutes. That row is now out of CI, and the limits are retention
+12, standby 18 and read 30 minutes, so that the run fits its time while the
+rows that stay open keep a failure inside their limits.
+
 4 Sign-off options
 ==================
 

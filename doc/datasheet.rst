@@ -108,21 +108,25 @@ W+3.
 4 Characteristics
 =================
 
-Figures from the sign-off run of commit 325a96f, on the schematic (no
-layout is drawn yet). A corner left out stopped or passed its time limit in
-simulation; the pending list says which.
+The table below gives each characteristic with its limit and the simulated
+range over the corners that gave a figure, from the clean-clone CI run of
+commit f0ccbf2 on the schematic (no layout is drawn yet). The read figure
+at fs is from the same deck run alone. A corner left out stopped or passed
+its time limit in simulation; the pending list says which.
 
 =====================================  ===============  ==========================  =================
 Characteristic                         Limit            Simulated                   Corners
 =====================================  ===============  ==========================  =================
-clk rise to dout (read access)         at most 5 ns     1.77 to 2.88 ns             tt ff sf
-wake request to first correct read     at most 100 ns   81.4 to 82.5 ns             tt ff sf fs
-deep-retention current (0.60 V)        at most 0.6 uA   0.104 to 0.428 uA           tt ff sf fs
-active current, write and read 50 MHz  at most 100 uA   97.8 uA                     tt
+clk rise to dout (read access)         at most 5 ns     1.76 to 3.54 ns             all five
+wake request to first correct read     at most 100 ns   81.3 to 81.9 ns             tt ff fs
+deep-retention current (0.60 V)        at most 0.6 uA   0.085 to 0.430 uA           ss tt ff
+active current, write and read 50 MHz  at most 100 uA   99.5 uA                     tt
 bitcell hold margin at 0.50 V          at least 30 mV   173.2 mV or more (3 sigma)  ss ff, 0 and 70 C
-rail settling error from 1 us          at most 30 mV    9.7 to 109.7 mV (unmet)     all five
-regulator phase margin                 at least 50 deg  52.6 to 71.2 deg            19 of 20 runs
-entry, drop to trip                    --               112 to 325 ns               all five
+rail settling error from 1 us          at most 30 mV    4.8 to 28.9 mV              all five
+regulator phase margin                 at least 50 deg  63.5 to 79.7 deg            all five
+entry, drop to trip                    --               107 to 329 ns               all five
+clock added in retention, 50 MHz       at most 0.1 uA   -0.0008 uA                  ff
+bias settling from iref = 0            at most 40 us    10.1 to 28.9 us             all five
 =====================================  ===============  ==========================  =================
 
 

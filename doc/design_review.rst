@@ -6,7 +6,7 @@ The plan was reviewed before design by readers who saw only the
 requirements and the plan, and a second reading of the plan added five
 cases later. Each finding below has its failing case in short, its
 severity, the fix that the design carries, and the bench, corner and figure
-that cover it now. Figures are from the sign-off run named in section 3; a
+that cover it now. Figures are from the sign-off run named in section 4; a
 row that is not met there stands in signoff/pending.
 
 1 Findings on the plan
@@ -25,42 +25,42 @@ row that is not met there stands in signoff/pending.
      - high
      - The comparator read the slow 10 MOhm regulator tap, which lags VDDA by hundreds of nanoseconds, so VDDA fell far below the level before the trip.
      - The comparator has its own 220 kOhm divider (rppd), switched on by drop; the latched trip stops the sink and opens the divider foot at once.
-     - rail bench, every corner, both levels and loads: trip 112 to 325 ns after drop; lowest VDDA in entry 0.736 V (ss deep 0) to 0.799 V at the 0.80 V level and 0.577 to 0.605 V at the 0.60 V level; VDDA at the trip 0.777 to 0.805 V and 0.582 to 0.608 V
+     - rail bench, every corner, both levels and loads: trip 107 to 329 ns after drop; lowest VDDA in entry 0.773 V (ss deep 0) to 0.809 V at the 0.80 V level and 0.585 to 0.600 V at the 0.60 V level; VDDA at the trip 0.778 to 0.811 V and 0.587 to 0.602 V
    * - DR2
      - high
      - A PMOS-input OTA at vref 0.40 V cannot drive the pass gate high enough to turn the pass device off at fast, hot corners with no load.
-     - 5T OTA with a long NMOS pair, PMOS mirror and NMOS tail from the iref diode; the pass device (2/10 um) is off at the OTA ceiling.
-     - rail bench at ff_1p32V_70C and fs_1p32V_70C, load 0: VDDA at 50 us 0.797 to 0.798 V and 0.598 to 0.599 V, so the pass device is held off and the loop regulates; VDDA overshoots to 0.842 V (ff deep 0) and 0.710 V (ff deep 1) about 1.5 us after entry, which misses rail_settling
+     - 5T OTA with a long NMOS pair, PMOS mirror and NMOS tail from the iref diode; the pass device (2/2 um) is off at the OTA ceiling.
+     - rail bench at ff_1p32V_70C and fs_1p32V_70C, load 0: VDDA at 50 us 0.798 to 0.800 V and 0.599 to 0.600 V, so the pass device is held off and the loop regulates; the largest error from 1 us is 28.9 mV (ff deep 0), within rail_settling
    * - DR3
      - high
      - A crossover of 0.3 to 3 MHz lies above the rail and tap poles, with 5 to 40 degrees of margin.
      - The OTA output is the dominant pole through a 1.5 pF Miller capacitor; crossover about 10 to 25 kHz.
-     - loop bench, every corner, both levels and loads: phase margin 52.6 to 71.2 degrees, crossover 11.0 to 25.0 kHz, in 19 of 20 runs; sf_1p08V_0C deep 0 load 1 stopped on its operating-point check (pending list)
+     - loop bench, every corner, both levels and loads: phase margin 63.5 to 79.7 degrees, crossover 11.6 to 24.2 kHz, in all 20 runs
    * - DR4
      - high
      - When the sink stops, the pass gate sits at the OTA ceiling and a nanoamp OTA needs tens of microseconds to bring it down, so VDDA sags out of the band.
-     - Settle drives a hand-off aid (replica pre-bias of the pass gate and an eight times OTA tail) for 16 cycles after the trip.
-     - rail bench to 50 us, every corner: largest error from 1 us to 50 us 9.7 to 109.7 mV against 30 mV (worst ff_1p32V_70C deep 1 load 0, 109.7 mV; tt 29.1 to 46.2 mV) (row rail_settling, unmet)
+     - While drop is high the hand-off aid holds the pass gate at a replica of 32 pass devices, about 10 kOhm, carrying about 32 times the load (LR2).
+     - rail bench to 50 us, every corner, both levels and loads: largest error from 1 us 4.8 to 28.9 mV against 30 mV (row rail_settling, met)
    * - DR5
      - high
      - One retention run with both levels, 128 accesses and two holds would cost 37 to 104 minutes of CPU and time out.
      - One run per level; the array starts from the checkerboard and the bench writes two words (one on the ret edge) and reads all 32; entry ends on the trip.
-     - retention at tt_1p20V_27C: 962 s (deep 0) and 981 s (deep 1) of transient CPU, under the 25 minute limit
+     - retention runs that complete take about 24 minutes (ff deep 1, fs deep 0 in the CI run of f0ccbf2); most pass their limit, and the limit is now 12 minutes to keep the sign-off run within its time (pending list)
    * - DR6
      - high
      - Raising iso on the ret edge stops a write registered on the same edge.
      - Ready falls on the ret edge, the access registered there completes, and iso, the header and drop start one edge later.
-     - sequencer bench (failures 0); the retention bench writes word 30 on the ret edge and reads it back at tt: 0 bit errors at both levels
+     - sequencer bench (failures 0); the retention bench writes word 30 on the ret edge and reads it back with 0 bit errors at ff deep 1 and fs deep 0 (tt stops or passes its limit, pending list)
    * - DR7
      - medium
      - The current budget left out the divider at fast and hot, the always-on flip-flop leakage and a third bias branch.
      - Budget of 430 nA; NMOS tail from the iref diode; dout pull-downs as single always-on NMOS.
-     - standby bench: 0.428 uA at ff_1p32V_70C, the binding corner, and 0.120 uA at tt, against 0.6 uA; the Liberty leakage sum of the always-on cells is not computed yet (pending list)
+     - standby bench: 0.430 uA at ff_1p32V_70C, the binding corner, 0.117 uA at tt and 0.085 uA at ss, against 0.6 uA; the Liberty leakage sum of the always-on cells is not computed yet (pending list)
    * - DR8
      - low
      - The wake figure passes early if the word read after wake equals the one held on dout, and the standby current reads low while VDDA still sags.
      - The wake bench reads a word that differs from the last one before entry; the standby bench averages only once VDDA has stopped moving.
-     - wake bench: 81.4 to 82.5 ns at tt, ff, sf and fs with no bit error, against 100 ns; standby bench as DR7
+     - wake bench: 81.3 to 81.9 ns at tt, ff and fs with no bit error, against 100 ns (ss and sf stop, pending list); standby bench as DR7
 
 2 Cases from the second reading
 ===============================
@@ -79,31 +79,93 @@ design does about it now.
    * - 1
      - The fast divider keeps draining VDDA after the trip until drop falls, and a clock stopped early leaves it on.
      - Fixed: the latched trip opens the divider foot and stops the sink at once; the datasheet gives 49 clk cycles after the ret edge before clk may stop.
-     - rail bench (trip and lowest VDDA at every corner): trip 112 to 325 ns after drop; lowest VDDA in entry 0.736 V (ss deep 0) to 0.799 V at the 0.80 V level and 0.577 to 0.605 V at the 0.60 V level; VDDA at the trip 0.777 to 0.805 V and 0.582 to 0.608 V
+     - rail bench (trip and lowest VDDA at every corner): trip 107 to 329 ns after drop; lowest VDDA in entry 0.773 V (ss deep 0) to 0.809 V at the 0.80 V level and 0.585 to 0.600 V at the 0.60 V level; VDDA at the trip 0.778 to 0.811 V and 0.587 to 0.602 V
    * - 2
      - The rail and retention benches end before the slow loop shows its hand-off error, and VDDP collapse is left out.
-     - Partly fixed: the rail bench runs 50 us after entry at both levels and loads and takes the largest error from 1 us; it still uses a stand-in periphery switch (pending list).
-     - rail bench: largest error from 1 us to 50 us 9.7 to 109.7 mV against 30 mV (worst ff_1p32V_70C deep 1 load 0, 109.7 mV; tt 29.1 to 46.2 mV)
+     - Fixed: the rail bench runs 50 us after entry at both levels and loads, takes the largest error from 1 us, and loads the rail with the macro's own periphery switch, periphery and array, so VDDP and the bitlines collapse (LR5).
+     - rail bench: largest error from 1 us to 50 us 4.8 to 28.9 mV against 30 mV (worst ff_1p32V_70C deep 0 load 0); VDDP 7 mV at 50 us at ff deep 1 load 1
    * - 3
      - The hand-off aid read a lagging tap and drove the pass gate the wrong way during settle.
-     - Fixed in form: the aid no longer reads a tap; the replica pre-bias and the raised tail act through settle, and the divider has speed-up capacitors.
-     - rail bench (row rail_settling, unmet): largest error from 1 us to 50 us 9.7 to 109.7 mV against 30 mV (worst ff_1p32V_70C deep 1 load 0, 109.7 mV; tt 29.1 to 46.2 mV)
+     - Fixed: the aid reads no tap; it holds the pass gate at a replica while drop is high, the raised tail is gone, and the divider has speed-up capacitors.
+     - rail bench (row rail_settling, met): largest error from 1 us to 50 us 4.8 to 28.9 mV against 30 mV
    * - 4
      - No mismatch run covers the regulator or the entry comparator, whose offsets appear twice at the rail.
-     - Partly fixed: own row rail_settling_mismatch, four fixed-seed samples at tt, both levels, load 0; unmet (pending list).
-     - rail bench, mismatch at tt: mean plus three sigma 34.2 mV (deep 0) and 54.3 mV (deep 1) over four samples against 30 mV
+     - Still open and listed: own row rail_settling_mismatch, ten fixed-seed samples at tt, both levels, load 0; the ten-sample run at load 1 was made once and is out of CI for its time (pending list).
+     - rail bench, mismatch at tt, no load: samples 5.3 to 31.7 mV (deep 0) and 7.3 to 22.1 mV (deep 1), sample 5 at deep 0 stops; load 1, deep 0: 33.5 mV mean plus three sigma over ten samples against 30 mV
    * - 5
      - ret has no synchroniser, so an unaligned ret may split the state flip-flops.
      - Fixed: ret and deep are specified as synchronous to clk, with 1.0 ns setup and 0.5 ns hold in the datasheet; the wake bench drops ret 0.5 ns after an edge.
-     - wake bench: 81.4 to 82.5 ns at tt, ff, sf and fs with no bit error, against 100 ns
+     - wake bench: 81.3 to 81.9 ns at tt, ff and fs with no bit error, against 100 ns, timed from ret falling 0.5 ns after an edge
 
-3 Run
+3 Review of the first landing
+=============================
+
+The review of the first landing (LR1 to LR9) read the landed netlists, RTL
+and benches. Each finding below has its failing case in short, its
+severity, what the design does about it now, and the bench, corner and
+figure that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - State and fix
+     - Bench, corner and figure now
+   * - LR1
+     - high
+     - Whole-macro runs stopped with "timestep too small" or passed their minutes at the warm and slow corners.
+     - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol, the rail benches hold the step to 1 ns through entry, and the trip-latch case of the crossings is cured by it. No single cause was found at the iref node; the runs that still stop or pass their limit stand in the pending list.
+     - read at ss (3.54 ns) and pattern at ss and sf now run through; retention at tt deep 0, sf deep 1 and fs deep 1, wake at ss and sf and two pattern samples still stop (pending list); CPU table, section 4
+   * - LR2
+     - high
+     - Rail error 11 to 122 mV: the Miller capacitor dragged the pass gate with the ramp against a 450 kOhm replica whose current followed neither divider nor array.
+     - Fixed: a replica of 32 pass devices (2 um long) with (VDD - Vsg) over an rhigh string, switched onto the gate through a long transmission gate while drop is high, about 10 kOhm at the gate; the string is tapped by lvl.
+     - rail bench, every corner, both levels and loads, to 50 us with the macro's periphery: 4.8 to 28.9 mV against 30 mV (worst ff_1p32V_70C deep 0 load 0)
+   * - LR3
+     - medium
+     - The loop in settle, with the tail raised, had 43 degrees at ss deep 1 load 0, and the loop stays there if clk stops in entry.
+     - Fixed by removing the raised tail: from the trip to RETAIN the loop is the retention loop, and while drop is high the gate is held by the replica and there is no loop, so rail_phase_margin covers every state in which the loop can rest.
+     - loop bench, every corner, both levels and loads: 63.5 to 79.7 degrees, crossover 11.6 to 24.2 kHz
+   * - LR4
+     - medium
+     - The wake figure took the last rise of dout over the run, and the read check passed bits that iso or the last read had left on dout.
+     - Fixed: wake is timed from ret falling to the first rise after it of the last bit that must rise; every read inverts what dout held, and the check needs the swing after the edge; own row wake_bit_errors.
+     - wake bench: 81.3 to 81.9 ns at tt, ff and fs with no bit error (ss and sf stop, pending list); a data latch that never loads gives 52 pattern errors against 32 under the old check
+   * - LR5
+     - medium
+     - The rail bench stood in a switch with its bulk on vdd and 200 fF of VDDP, so VDDP and the bitlines stayed up.
+     - Fixed: the rail and loop benches load the rail with the macro's own switch, periphery and array from one generated include.
+     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV
+   * - LR6
+     - medium
+     - Four always-on flip-flops clocked at 50 MHz in retention would draw about 5 uA if the host left clk running.
+     - Fixed: the always-on clock is held high in RETAIN while ret is high by a three-cell gate in the sequencer (design notes, section 5.3).
+     - retention_clock bench at ff_1p32V_70C, own row retention_clock_current: -0.0008 uA against 0.1 uA (3.9 uA without the gate)
+   * - LR7
+     - medium
+     - The iref node takes tens of microseconds to bias from power-up, and every bench starts from an operating point.
+     - Fixed: the start-up bench steps iref from 0, own row bias_startup holds the settling to 40 us, and the datasheet asks for 40 us from iref to the first ret.
+     - startup bench: 10.1 to 28.9 us (ss_1p08V_0C the longest); first entries at ss 2, 10 and 29 us after iref meet 30 mV at load 0 (Niptide regulator start-up)
+   * - LR8
+     - low
+     - The sequencer bench printed prefixed names, which signoff does not read.
+     - Fixed: the bench prints failures and reset_unknowns.
+     - sequencer bench: failures 0, reset_unknowns 0
+   * - LR9
+     - low
+     - The design review and CPU documents held placeholders, and rail.sp and loop.sp typed out the array load.
+     - Fixed: both documents hold tables from runs, and the retention load is one generated include (scripts/gen_retention_load.tcl).
+     - reading
+
+4 Run
 =====
 
-The figures are from the sign-off run of commit 325a96f on this machine
-(`signoff run signoff/niptide.toml`, 4,482 s for the spec check on eight
-cores), read from its report and from each run's log. The sequencer bench
-figure is from the same run. Rows that are not met there, and the runs that
-stopped or passed their limit, stand in signoff/pending with their
-figures. The review of the first landing (LR1 to LR9) is handled apart; of
-it, LR8 is fixed and the rest stand in the pending list.
+The figures are from the clean-clone CI run of commit f0ccbf2 on this
+machine (`bash .ci/run`, 6,696 s for the spec check on eight cores), read
+from its report and from each run's log, except the first-entry and
+crossing runs, which are from `make startup` and `make crossings`. Rows
+that are not met there, and the runs that stopped or passed their limit,
+stand in signoff/pending with their figures.

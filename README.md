@@ -41,42 +41,53 @@ replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 2 Results
 
-Figures are from the sign-off run of commit 325a96f on this machine
-(`signoff run signoff/niptide.toml`, eight runs at a time on eight cores,
-4,482 s for the spec check). Every row of the locked limits is listed; a row
-that is not met stands in `signoff/pending` with its reason. "stop" is a run
-that ngspice ended with "timestep too small", "limit" one that passed its
-time limit; both count as unmet. The wake and standby runs at ss stopped
-after crawling in that run and passed their limit in the clean-clone CI run
-of commit e64f1c5 (73 minutes in all, SIGNOFF OPEN on both configurations).
-All figures are on the schematic: no layout is drawn yet.
+Figures are from the clean-clone CI run of commit f0ccbf2 on this machine
+(`bash .ci/run`, eight runs at a time on eight cores, 2 h 2 min in all,
+ending SIGNOFF FAIL because the pending list had not been brought up to date
+for that run). Every row of the locked limits is listed; a row that is not
+met stands in `signoff/pending` with its reason. "stop" is a run that
+ngspice ended with "timestep too small", "limit" one that passed its time
+limit; both count as unmet. The read run at fs passed its 10 minute limit
+in that CI run; its figure is from the same deck run alone, and the read
+limit is now 30 minutes. All figures are on the schematic: no layout is
+drawn yet.
 
 | Row | Limit | ss_1p08V_0C | tt_1p20V_27C | ff_1p32V_70C | sf_1p08V_0C | fs_1p32V_70C | State |
 |-----|-------|-------------|--------------|--------------|-------------|--------------|-------|
-| read_access | at most 5 ns | limit | 2.34 | 1.77 | 2.88 | stop | pending |
-| retention_bit_errors, deep 0 | 0 | limit | 0 | 0 | stop | 0 | pending |
-| retention_bit_errors, deep 1 | 0 | stop | 0 | limit | stop | limit | pending |
-| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 108.0 | 46.2 | 109.7 | 71.6 | 89.5 | pending (unmet) |
-| rail_phase_margin (least of 4) | at least 50 deg | 56.3 | 54.7 | 56.0 | 58.8; off level at deep 0 load 1 | 52.6 | pending |
-| hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 192.9 / 173.2 | - | - | met |
-| wake_to_read | at most 100 ns | stop | 82.0 | 81.4 | 82.5 | 81.7 | pending |
-| deep_retention_current | at most 0.6 uA | stop | 0.120 | 0.428 | 0.104 | 0.204 | pending |
-| deep_retention_current_stretch | at most 0.3 uA | stop | 0.120 | 0.428 | 0.104 | 0.204 | stretch, unmet at ff |
-| active_current | at most 100 uA | - | 97.8 | - | - | - | met |
+| read_access | at most 5 ns | 3.54 | 2.34 | 1.76 | 2.89 | 2.06 (alone) | met |
+| retention_bit_errors, deep 0 | 0 | limit | stop | limit | limit | 0 | pending |
+| retention_bit_errors, deep 1 | 0 | limit | limit | 0 | stop | stop | pending |
+| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 23.3 | 15.3 | 28.9 | 8.1 | 27.6 | met |
+| rail_phase_margin (least of 4) | at least 50 deg | 64.8 | 64.0 | 67.7 | 67.3 | 63.5 | met |
+| hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 193.0 / 173.2 | - | - | met |
+| wake_to_read | at most 100 ns | stop | 81.9 | 81.3 | stop | 81.6 | pending |
+| deep_retention_current | at most 0.6 uA | 0.085 | 0.117 | 0.430 | limit | limit | pending |
+| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.117 | 0.430 | limit | limit | stretch, unmet at ff |
+| active_current | at most 100 uA | - | 99.5 | - | - | - | met |
 | function_typical | 0 bit errors | - | 0 | - | - | - | met |
-| function_corners | 0 bit errors | limit | 0 | 0 | stop | stop | pending |
-| function_mismatch (10 samples) | 0 bit errors | - | 7 samples 0, 3 limit | - | - | - | pending |
-| rail_settling_mismatch (own row, 4 samples) | at most 30 mV | - | 54.3 (mean + 3 sigma) | - | - | - | pending (unmet) |
+| function_corners | 0 bit errors | 0 | 0 | 0 | 0 | limit | pending |
+| function_mismatch (10 samples) | 0 bit errors | - | 5 samples 0, 2 stop, 3 limit | - | - | - | pending |
 | model_access_agreement | at most 15 % | - | no model yet | - | - | - | pending |
 | sequencer_bench, sequencer_reset | 0 | - | 0, 0 | - | - | - | met |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | - | no flow yet | - | - | - | pending |
 | column_read_access (niptide_column) | at most 5 ns | - | column not drawn | - | - | - | pending |
 
-The retention bench at tt_1p20V_27C reads both patterns back with no bit
-error: the checkerboard held 2 us at the 0.80 V level (VDDA 0.770 V at the
-end of the hold) and its inverse at the 0.60 V level (VDDA 0.637 V), 32 words
-each, with the word written on the ret edge among them. The hold levels sit
-30 to 37 mV off the level, the rail_settling error that is still open.
+The project's own rows from the same run are given in the table below.
+
+| Own row | Limit | Figure | State |
+|---------|-------|--------|-------|
+| rail_settling_mismatch (10 samples, tt, no load) | at most 30 mV | samples 5.3 to 31.7 mV (deep 0) and 7.3 to 22.1 mV (deep 1); sample 5 at deep 0 stops | pending |
+| rail_level (settled level, no load, five corners) | within 30 mV | -1.8 to 0.6 mV | met |
+| wake_bit_errors | 0 | 0 at tt, ff and fs; ss and sf stop | pending |
+| retention_clock_current (ff) | at most 0.1 uA | -0.0008 uA | met |
+| bias_startup (five corners) | at most 40 us | 10.1 to 28.9 us | met |
+
+The retention bench at tt_1p20V_27C read both patterns back with no bit
+error in the CI run of commit e64f1c5, before the hand-off aid was redesigned.
+In the run of f0ccbf2 it stopped with "timestep too small" at deep 0 during
+the read-back after the wake and passed its limit at deep 1, so that result
+is not shown for the current design; at ff deep 1 and fs deep 0 the bench
+read back with no bit error, the rail 0.599 V at the end of the hold.
 
 ## 3 Use
 
@@ -101,8 +112,8 @@ CI (`.ci/run`) builds every netlist from source, runs `make test`, runs
 
 Two runs stay outside CI, with their results recorded in `doc/`:
 
-    make crossings   rail, loop and hold benches at the crossings of the ranges (doc/crossings.rst)
-    make startup     regulator bias start-up from iref = 0, then a first entry (doc/startup.rst)
+    make crossings   rail, loop and hold benches at the crossings of the ranges (Niptide block benches at crossings)
+    make startup     regulator bias start-up from iref = 0, then a first entry (Niptide regulator start-up)
 
 ## 4 Layout of the repository
 
