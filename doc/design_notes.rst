@@ -202,10 +202,10 @@ its fix. Figures name the run that made them.
    ss and fs and pattern at ss and sf ran through (CI run of f0ccbf2), but
    retention at tt deep 0 stopped at 3.36 us, in the read-back after the
    wake, where it had run through before; the same deck with the old options
-   stopped at 3.68 us. The stops move with the time steps: a deck with
-   fewer saved nodes, the Iref lines moved to its end or the 1 pF
-   capacitor at iref removed stops later or not at all, and no single device
-   was found. They stand in the pending list under numerics.
+   stopped at 3.68 us. The stops move with the time steps. On the read
+   deck at fs the Iref and Vref lines moved to its end let it run through,
+   and on the retention deck at sf deep 0 the 1 pF capacitor at iref removed
+   moved the stop from 85.5 ns to 252 ns, so no single device was found. They stand in the pending list under numerics.
 
 4.5 Sweep parameters defined in a deck
    A deck's own .param deep follows the sign-off parameter line and wins,
