@@ -14,8 +14,8 @@ XMr   rep  rep    VDD VDD sg13_lv_pmos w=64u l=2u ng=8 as=5.44p ad=5.44p ps=66.7
 
 * replica current, (VDD - Vsg) over rhigh
 * rhigh as in the regulator divider, so the working point follows its corner
-* and temperature; the upper unit is shorted at the 0.80 V level, where the
-* divider draws a third more.
+* and temperature; XRa is shorted at the 0.80 V level, where the divider
+* draws a third more.
 XRb   rep  rm     VSS rhigh w=0.5u l=87u  $ about 3 uA at tt
 XRa   rm   rf     VSS rhigh w=0.5u l=26u  $ 0.60 V level only
 XSl   rm   lvl_n  rf  VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ level select

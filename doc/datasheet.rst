@@ -91,11 +91,12 @@ high for 16 more cycles, then VDDP is switched off. The clock may stop 49
 cycles after E. While iso is high the periphery clock is gated, so the
 periphery rests precharged through entry and wake. In retention the clock
 of the always-on logic is held too, so a clk left running adds at most
-0.1 uA to the retention current (under 0.001 uA simulated at every corner).
+0.1 uA to the retention current (-0.0008 uA at ff in the CI run of f0ccbf2,
+under 0.001 uA at every corner with `signoff sim` of the retention_clock bench).
 
 After power-up, ret must not be sampled high until 40 us after iref is
 applied, so that the regulator bias has settled (28.9 us at 16 nA, ss,
-1.08 V, 0 C, startup bench).
+1.08 V, 0 C, startup bench in the CI run of f0ccbf2).
 
 3.3 Wake
 --------

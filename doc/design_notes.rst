@@ -125,7 +125,12 @@ its fix. Figures name the run that made them.
    retention loop, and while drop is high the gate is held and there is no
    loop. At load 0 the five corners gave 4.5 to 32.3 mV (ff deep 0 worst), at
    load 1 the runs at ff, tt, ss and fs gave 9.2 to 17.1 mV (`signoff sim`,
-   rail bench, before the shared retention load of section 4.12).
+   rail bench, before the shared retention load of section 4.12). The ff
+   deep 0 case at load 0 still missed, so the replica current was cut by
+   10 %, and with the 1 ns step of section 4.14 the CI run of f0ccbf2 gave
+   4.8 to 28.9 mV in all 20 runs. Doubling the OTA tail instead was tried at
+   load 0 and left ff at 31 mV while the phase margin at ff deep 1 fell to
+   53.6 degrees, so it was not kept.
 
 3.10 Rail bench step limit
    With tstep 2 ns a rail run cost 10 minutes, because ngspice takes tstep
