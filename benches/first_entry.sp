@@ -43,8 +43,8 @@ Rload  vdda   0     1e12
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* The step limits of the rail bench: 5 ns, and 1 ns through entry for the
-* trip latch.
+* The step limit and the spare breakpoint source of the rail bench; the
+* source limits no step (design notes, section 4.14).
 Vguard guard  0     pulse(0 1m {t0} 0.5n 0.5n 0 1n 1500)
 Rguard guard  0     1k
 .save v(vdda) v(trip) v(iref)

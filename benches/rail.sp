@@ -53,9 +53,10 @@ Xtrip  trip_y trip vdd 0 sg13g2_inv_1
 * Analysis
 * ----------------------------------------------------------------------------
 * The 5 ns step limit keeps the comparator decision resolved during the ramp.
-* Through entry the pulse train below holds the step to 1 ns: at 5 ns the
-* trip latch jumped to its other state or to its balance point within one
-* step (ff, 1.08 V, 70 C), and gear held it there.
+* Vguard was meant to hold the step to 1 ns through entry, but its pulse
+* width of 0 makes ngspice hold it high from entry to the end of the run, so
+* it adds one breakpoint at entry and limits no step (design notes, section
+* 4.14). It stays until the rail runs are repeated without it.
 Vguard guard  0     pulse(0 1m {t0} 0.5n 0.5n 0 1n 1500)
 Rguard guard  0     1k
 .save v(vdda) v(trip) v(xrail.gate) i(vrail)

@@ -60,13 +60,15 @@ through the low-resistance comparator divider, and the pass device, held at
 about the load current, takes the first microseconds to bring VDDA back.
 The level error is met everywhere.
 
-An earlier run of the same target, before the rail bench held its step to
-1 ns through entry, gave 302.5 mV at ff, 1.08 V, 70 C with deep 0. With a
+An earlier run of the same target, before a spare pulse source was added
+to the rail bench, gave 302.5 mV at ff, 1.08 V, 70 C with deep 0. With a
 5 ns step the trip latch of the entry comparator jumped within one step to
 its other state, or to its balance point with trip and trip_n both at
-0.535 V, and gear held it there, so the sink stayed half on. The bench now
-places a pulse train that holds the step to 1 ns for 1.5 us from entry, and
-the case gives 9.5 mV (design notes, section 4.14).
+0.535 V, and gear held it there, so the sink stayed half on. With the spare
+source the case gives 9.5 mV, but the source was later found to limit no
+step (its zero pulse width holds it high after entry), so the case was only
+moved by the extra breakpoint at entry and is not cured (design notes,
+section 4.14).
 
 3 Regulator loop
 ================

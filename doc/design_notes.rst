@@ -127,7 +127,8 @@ its fix. Figures name the run that made them.
    load 1 the runs at ff, tt, ss and fs gave 9.2 to 17.1 mV (`signoff sim`,
    rail bench, before the shared retention load of section 4.12). The ff
    deep 0 case at load 0 still missed, so the replica current was cut by
-   10 %, and with the 1 ns step of section 4.14 the CI run of f0ccbf2 gave
+   10 %, and with the spare pulse source of section 4.14 (which, as found
+   later, limits no step) the CI run of f0ccbf2 gave
    4.8 to 28.9 mV in all 20 runs. Doubling the OTA tail instead was tried at
    load 0 and left ff at 31 mV while the phase margin at ff deep 1 fell to
    53.6 degrees, so it was not kept.
@@ -211,6 +212,48 @@ its fix. Figures name the run that made them.
    deck at fs the Iref and Vref lines moved to its end let it run through,
    and on the retention deck at sf deep 0 the 1 pF capacitor at iref removed
    moved the stop from 85.5 ns to 252 ns, so no single device was found. They stand in the pending list under numerics.
+
+   The decks of the CI run of f0ccbf2 were rerun with ngspice alone (run
+   folders copied, one thread each). Four findings narrow the cause:
+
+   - The stops are not chaotic in time. Pattern sample 1 stopped at
+     0.2620 us with gear and at 0.2619 us with the trapezoidal rule, and
+     retention at sf deep 1 at 0.3925 us and 0.3937 us; both are about 2 ns
+     after a clock edge, as the sense amplifiers fire. Pattern sample 1 with
+     the old tolerances (abstol 1e-12, vntol 1e-6) stopped at the same
+     0.2620 us, after 4,034 s of CPU.
+   - The named node is only the first one in the netlist. With the Iref,
+     Vref and Rref lines moved to the end of the deck, the same stops of
+     pattern sample 1, retention sf deep 1 and wake ss name
+     xdut.xseq.xcore._01_, the first node of the sequencer, which the ideal
+     supplies isolate from the sense amplifiers. Every node fails the
+     convergence test, so the iterate as a whole has gone bad.
+   - After the stop the kit's r3_cmc resistors of the rail print "V(i1,c)
+     voltage is greater than specified by vmax", whose default is 9.9e9 V,
+     so their internal nodes stand at absurd voltages in the failed iterate.
+   - ngspice does not go back to the last accepted solution when Newton
+     fails at a time point: it divides the step by eight and starts again
+     from the failed iterate. Built-in devices start each point from a
+     prediction made from their own stored states, but OSDI devices (the
+     kit's PSP transistors and r3_cmc resistors) read the previous iterate
+     (osdiload.c of ngspice passes CKTrhsOld as prev_solve), and neither the
+     PSP nor the r3_cmc Verilog-A uses $limit, so no step of theirs is
+     limited. One diverging attempt therefore poisons every later one, and
+     the step falls to about 1e-21 s. This is consistent with every trial
+     so far: itl4 = 100, cshunt = 1e-17 to 1e-16 F, gmin = 1e-10, the KLU
+     solver in place of Sparse 1.3, and the trapezoidal rule do not cure
+     it, while any change of the trajectory moves it (cshunt and gmin on
+     pattern sample 1 both stopped earlier, at 83.6 ns).
+
+   reltol 1e-4 is the one change that took a stopping deck through: wake at
+   ss ran through with 82.9 ns and no bit error, at twice the time points
+   (8,547 against 4,560 at tt with 1e-3) and 850 s of CPU. At that tolerance
+   wake at sf had not finished after 29 minutes of CPU and pattern sample 1
+   after 46, both over the 25 minute budget of one run, so it was not taken.
+
+   The cure therefore lies in not letting the first attempt at an event
+   diverge, or in an ngspice that restarts from the accepted point; neither
+   is done yet, and the stops stay in the pending list under numerics.
 
 4.5 Sweep parameters defined in a deck
    A deck's own .param deep follows the sign-off parameter line and wins,
@@ -301,10 +344,21 @@ its fix. Figures name the run that made them.
    gear, which damps an unstable mode at a large step, held it there with the
    sink half on. Shutting the comparator 20 ns after the sink, so that set
    stays until the latch resolves, did not cure it (ss_1p08V_0C deep 0 then
-   fell to 0.38 V) and was dropped. The rail benches now hold the step to
-   1 ns for 1.5 us from entry with a pulse train on a spare node, and the
-   case gives 9.5 mV (`make crossings`). The whole-macro benches run at a
-   1 ns step throughout.
+   fell to 0.38 V) and was dropped. A pulse train on a spare node was then
+   added to the rail benches to hold the step to 1 ns for 1.5 us from
+   entry, and the case gave 9.5 mV (`make crossings`). That pulse train
+   never acted: its pulse width is 0, which ngspice reads as the whole run,
+   so the source rises once at entry and stays high, and the rail runs
+   still take 5 ns steps through the trip (time points of the rail run at
+   tt deep 0 sample 5 of the CI run of f0ccbf2, read from its raw file).
+   The 9.5 mV therefore came from the one extra breakpoint at entry, not
+   from a step limit, and the balance-point case is not cured. A step limit
+   would not cure it either: gear damps the latch's unstable mode whenever
+   the step is more than a few of its regeneration times, tens of
+   picoseconds. The pulse line stays in the rail benches, with a comment
+   that says what it does, until the rail runs are repeated without it.
+   The read, wake, pattern and active benches run at a 1 ns step limit;
+   retention and standby at 5 ns.
 
 5 Sequencer
 ===========

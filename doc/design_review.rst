@@ -117,7 +117,7 @@ figure that cover it.
    * - LR1
      - high
      - Whole-macro runs stopped with "timestep too small" or passed their minutes at the warm and slow corners.
-     - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol, the rail benches hold the step to 1 ns through entry, and the trip-latch case of the crossings is cured by it. No single cause was found at the iref node; the runs that still stop or pass their limit stand in the pending list.
+     - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol. The stops are Newton failures after which ngspice restarts from the failed iterate, which the kit's OSDI devices read without any step limit (design notes, section 4.4); no cure is in yet. The spare pulse source of the rail benches limits no step, so the trip-latch case of the crossings is moved, not cured. The runs that still stop or pass their limit stand in the pending list.
      - read at ss (3.54 ns) and pattern at ss and sf now run through; retention at tt deep 0, sf deep 1 and fs deep 1, wake at ss and sf and two pattern samples still stop (pending list); CPU table, section 4
    * - LR2
      - high
