@@ -41,22 +41,21 @@ replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 2 Results
 
-Figures are from the clean-clone CI run of commit f0ccbf2 on this machine
-(`bash .ci/run`, eight runs at a time on eight cores, 2 h 2 min in all,
-ending SIGNOFF FAIL because the pending list had not been brought up to date
-for that run). Every row of the locked limits is listed; a row that is not
-met stands in `signoff/pending` with its reason. "stop" is a run that
-ngspice ended with "timestep too small", "limit" one that passed its time
-limit; both count as unmet. The read run at fs passed its 10 minute limit
-in that CI run; its figure is from the same deck run alone, and the read
-limit is now 30 minutes. All figures are on the schematic: no layout is
-drawn yet.
+Figures are from the clean-clone CI run of commit 7afaccd on this machine
+(`bash .ci/run` with an empty HOME, eight runs at a time on eight cores,
+1 h 22 min in all, ending SIGNOFF OPEN on both configurations). The
+circuits are those of the CI run of f0ccbf2, which gave the same figures
+wherever both runs finished. Every row of the locked limits is listed; a row
+that is not met stands in `signoff/pending` with its reason. "stop" is a run
+that ngspice ended with "timestep too small", "limit" one that passed its
+time limit, "no OP" one whose operating point failed; all count as unmet.
+All figures are on the schematic: no layout is drawn yet.
 
 | Row | Limit | ss_1p08V_0C | tt_1p20V_27C | ff_1p32V_70C | sf_1p08V_0C | fs_1p32V_70C | State |
 |-----|-------|-------------|--------------|--------------|-------------|--------------|-------|
-| read_access | at most 5 ns | 3.54 | 2.34 | 1.76 | 2.89 | 2.06 (alone) | met |
-| retention_bit_errors, deep 0 | 0 | limit | stop | limit | limit | 0 | pending |
-| retention_bit_errors, deep 1 | 0 | limit | limit | 0 | stop | stop | pending |
+| read_access | at most 5 ns | 3.54 | 2.34 | 1.76 | 2.89 | 2.06 | met |
+| retention_bit_errors, deep 0 | 0 | limit | stop | limit | limit | limit | pending |
+| retention_bit_errors, deep 1 | 0 | limit | limit | limit | stop | no OP | pending |
 | rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 23.3 | 15.3 | 28.9 | 8.1 | 27.6 | met |
 | rail_phase_margin (least of 4) | at least 50 deg | 64.8 | 64.0 | 67.7 | 67.3 | 63.5 | met |
 | hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 193.0 / 173.2 | - | - | met |
@@ -86,8 +85,10 @@ The retention bench at tt_1p20V_27C read both patterns back with no bit
 error in the CI run of commit e64f1c5, before the hand-off aid was redesigned.
 In the run of f0ccbf2 it stopped with "timestep too small" at deep 0 during
 the read-back after the wake and passed its limit at deep 1, so that result
-is not shown for the current design; at ff deep 1 and fs deep 0 the bench
-read back with no bit error, the rail 0.599 V at the end of the hold.
+is not shown for the current design. In the run of f0ccbf2, with a
+retention limit of 25 minutes, the bench at ff deep 1 and fs deep 0 read
+back with no bit error, the rail 0.599 V at the end of the hold; with the
+12 minute limit of the run of 7afaccd they passed their limit.
 
 ## 3 Use
 
