@@ -87,6 +87,10 @@ time), and the new ten-sample rail mismatch row at load 1 added ten runs of
 about 12 minutes. That row is now out of CI, and the limits are retention
 12, standby 18 and read 30 minutes, so that the run fits its time while the
 rows that stay open keep a failure inside their limits.
+The clean-clone CI run of commit 7afaccd with these limits took 1 h 22 min
+(spec check 4,294 s, faults 630 s). Its time-out messages read "patience =
+3 triples every time-out", so the minutes above are the configured limits,
+not necessarily the wall time that signoff gives a run.
 
 4 Sign-off options
 ==================

@@ -216,12 +216,19 @@ its fix. Figures name the run that made them.
    The decks of the CI run of f0ccbf2 were rerun with ngspice alone (run
    folders copied, one thread each). Four findings narrow the cause:
 
-   - The stops are not chaotic in time. Pattern sample 1 stopped at
-     0.2620 us with gear and at 0.2619 us with the trapezoidal rule, and
+   - Some stops do not move with the method or the tolerances. Pattern
+     sample 1 stopped at 0.2620 us with gear and at 0.2619 us with the
+     trapezoidal rule, and
      retention at sf deep 1 at 0.3925 us and 0.3937 us; both are about 2 ns
      after a clock edge, as the sense amplifiers fire. Pattern sample 1 with
      the old tolerances (abstol 1e-12, vntol 1e-6) stopped at the same
-     0.2620 us, after 4,034 s of CPU.
+     0.2620 us, after 4,034 s of CPU. Others move or vanish with any
+     change of the deck: rail mismatch sample 5 at deep 0 (cut to the rail
+     alone, where it stops at 0.2414 us in 5 s) ran through with the
+     trapezoidal rule, reltol 1e-4, trtol 50, chgtol 1e-12, cshunt, an
+     ideal resistor for any one group of the kit's resistors, or the Iref,
+     Vref and Rref lines moved to the end, and pattern sample 6 with those
+     lines moved stopped no more but had not finished after 40 minutes.
    - The named node is only the first one in the netlist. With the Iref,
      Vref and Rref lines moved to the end of the deck, the same stops of
      pattern sample 1, retention sf deep 1 and wake ss name
@@ -236,8 +243,10 @@ its fix. Figures name the run that made them.
      from the failed iterate. Built-in devices start each point from a
      prediction made from their own stored states, but OSDI devices (the
      kit's PSP transistors and r3_cmc resistors) read the previous iterate
-     (osdiload.c of ngspice passes CKTrhsOld as prev_solve), and neither the
-     PSP nor the r3_cmc Verilog-A uses $limit, so no step of theirs is
+     (osdiload.c of the ngspice sources in the project's reference library
+     passes CKTrhsOld as prev_solve; the installed ngspice-45 was not read),
+     and neither the kit's PSP nor its r3_cmc Verilog-A source uses $limit
+     (searched for it), so no step of theirs is
      limited. One diverging attempt therefore poisons every later one, and
      the step falls to about 1e-21 s. This is consistent with every trial
      so far: itl4 = 100, cshunt = 1e-17 to 1e-16 F, gmin = 1e-10, the KLU
@@ -351,11 +360,12 @@ its fix. Figures name the run that made them.
    so the source rises once at entry and stays high, and the rail runs
    still take 5 ns steps through the trip (time points of the rail run at
    tt deep 0 sample 5 of the CI run of f0ccbf2, read from its raw file).
-   The 9.5 mV therefore came from the one extra breakpoint at entry, not
-   from a step limit, and the balance-point case is not cured. A step limit
-   would not cure it either: gear damps the latch's unstable mode whenever
-   the step is more than a few of its regeneration times, tens of
-   picoseconds. The pulse line stays in the rail benches, with a comment
+   The 9.5 mV therefore came from a change of the trajectory (the source
+   adds breakpoints at entry), not from a step limit, and the balance-point
+   case is not cured. By analysis, not by a run, a 1 ns limit would not
+   cure it either: gear damps the latch's unstable mode whenever the step
+   is more than a few of its regeneration times, tens of picoseconds. The
+   pulse line stays in the rail benches, with a comment
    that says what it does, until the rail runs are repeated without it.
    The read, wake, pattern and active benches run at a 1 ns step limit;
    retention and standby at 5 ns.
