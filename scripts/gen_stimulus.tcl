@@ -315,14 +315,32 @@ write_stimulus $outdir/active.inc "Active current stimulus"
 # ----------------------------------------------------------------------------
 # Power-up state of the array
 # ----------------------------------------------------------------------------
-# Every cell starts with q low. Left free, the operating point puts all 256
-# cells at their metastable point, where they draw crowbar current through
-# the rail header and stall the first nanoseconds of the transient.
+# Every q and qb is pulled to its starting level through 10 kOhm at the
+# operating point, and the pull fades out by 50 ns, before the first write.
+# Left free, the operating point puts all 256 cells at their metastable
+# point, and a 10 MOhm pull lost to gmin stepping at sf and ff. A .ic on the
+# 512 nodes made each operating-point iteration about five times dearer,
+# because ngspice clears the row of every .ic node by a search over every
+# node of the circuit. A parameter in the target is put in parentheses,
+# because ngspice pastes {1-deep} into the expression without them.
+
+# level: 0, 1, deep or 1-deep, as a fraction of VDDA
+proc pull_line {out name node level} {
+    set fade "1e-4*max(0, 1 - time/50e-9)"
+    switch -- $level {
+        0       { set error "v($node)" }
+        1       { set error "(v($node) - v(xdut.vdda))" }
+        default { set error "(v($node) - ({$level})*v(xdut.vdda))" }
+    }
+    puts $out [format "%-16s %-22s 0 i = %s*%s" $name $node $fade $error]
+}
 
 set out [open_generated $outdir/array_ic.inc "Power-up state of the bitcell array"]
 for {set row 0} {$row < 16} {incr row} {
     for {set col 0} {$col < 16} {incr col} {
-        puts $out ".ic v(xdut.xarr.xr${row}c${col}.q)=0 v(xdut.xarr.xr${row}c${col}.qb)={vdd}"
+        set cell xdut.xarr.xr${row}c${col}
+        pull_line $out Bq_r${row}c${col} $cell.q 0
+        pull_line $out Bqb_r${row}c${col} $cell.qb 1
     }
 }
 close $out
@@ -337,9 +355,9 @@ for {set row 0} {$row < 16} {incr row} {
         set addr [expr {2 * $row + ($col & 1)}]
         set bit [expr {([checker_word $addr] >> ($col >> 1)) & 1}]
         if {$addr in $retention_written} { set bit [expr {1 - $bit}] }
-        set high [expr {$bit ? "{vdd*(1-deep)}" : "{vdd*deep}"}]
-        set low  [expr {$bit ? "{vdd*deep}" : "{vdd*(1-deep)}"}]
-        puts $out ".ic v(xdut.xarr.xr${row}c${col}.q)=$high v(xdut.xarr.xr${row}c${col}.qb)=$low"
+        set cell xdut.xarr.xr${row}c${col}
+        pull_line $out Bq_r${row}c${col} $cell.q [expr {$bit ? "1-deep" : "deep"}]
+        pull_line $out Bqb_r${row}c${col} $cell.qb [expr {$bit ? "deep" : "1-deep"}]
     }
 }
 close $out
