@@ -20,7 +20,7 @@ save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6
 + v(xdut.xper.xbit4.dl) v(xdut.xper.xbit4.dlb) v(xdut.xper.xbit5.dl) v(xdut.xper.xbit5.dlb)
 + v(xdut.xper.xbit6.dl) v(xdut.xper.xbit6.dlb) v(xdut.xper.xbit7.dl) v(xdut.xper.xbit7.dlb)
 + v(deep) v(xdut.vdda)
-tran 5e-9 $&tstop
+tran 5e-9 $&tstop 0 50e-9
 .endc
 
 .include common/check_reads.inc

@@ -12,7 +12,7 @@ Rdeep deep_drive deep 500
 .control
 set num_threads=1
 save v(xdut.vdda) i(vdd)
-tran 5e-9 $&tstop
+tran 5e-9 $&tstop 0 50e-9
 
 * average over the last 10 us, once VDDA has stopped moving
 let from = tstop - 10e-6
