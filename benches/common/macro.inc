@@ -25,3 +25,8 @@ xload5 dout5 0 cparasitic c=10e-15
 xload6 dout6 0 cparasitic c=10e-15
 xload7 dout7 0 cparasitic c=10e-15
 xloadr ready 0 cparasitic c=10e-15
+
+* operating point
+* Gmin stepping is taken ahead of source stepping, which failed the whole
+* macro's operating point under KLU (design notes, section 4.15).
+.option gminsteps=1
