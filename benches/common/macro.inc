@@ -26,7 +26,8 @@ xload6 dout6 0 cparasitic c=10e-15
 xload7 dout7 0 cparasitic c=10e-15
 xloadr ready 0 cparasitic c=10e-15
 
-* operating point
-* Gmin stepping is taken ahead of source stepping, which failed the whole
-* macro's operating point under KLU (design notes, section 4.15).
-.option gminsteps=1
+* solver and operating point
+* KLU keeps the factor near 13,400 non-zeroes, where Sparse 1.3 orders from
+* the first iteration and filled up to 148,830 at fs. Gmin stepping is taken
+* ahead of source stepping, which failed under KLU (design notes, 4.15).
+.option klu gminsteps=1
