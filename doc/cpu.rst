@@ -2,98 +2,290 @@
 Niptide simulation CPU budget
 ==============================
 
-1 Measured runs
-===============
+1 Solver, operating point and step limits
+=========================================
 
-The figures below come from the sign-off run of commit 325a96f on this
-machine (`signoff run signoff/niptide.toml`, eight runs at a time on eight
-cores; the spec check took 4,482 s in all). CPU is ngspice's transient
-analysis time of one run, read from the rusage lines in its log; time points
-are accepted and rejected points, and iterations are Newton iterations of
-the transient. A run that stopped gives its figures up to the stop. A run
-that passed its limit printed nothing, so only its state is given. The rail,
-loop and hold decks print no rusage, so they are not in the table. Watching
-the same run, the rail runs at load 1 took about 4 to 8 minutes each and
-those at load 0 seconds, and the 800 hold runs about ten minutes in all.
+Every bench runs under the sign-off options of signoff/niptide.toml. The
+whole-macro benches (read, pattern, active, wake, standby and retention)
+add two options in benches/common/macro.inc, as the following table shows.
 
-=========  ===================  =======  =========  ========  ===========  ===================
-Bench      Run                  CPU, s   Accepted   Rejected  Iterations   State
-=========  ===================  =======  =========  ========  ===========  ===================
-read       tt_1p20V_27C           132.9        805       196         4540  ran through
-read       ff_1p32V_70C           139.0        827       211         4598  ran through
-read       sf_1p08V_0C            127.5        783       159         4342  ran through
-read       fs_1p32V_70C           359.6        111        23         3478  stopped at 40.5 ns
-read       ss_1p08V_0C                -          -         -            -  passed 10 minutes
-pattern    tt_1p20V_27C           366.7       2196       590        13070  ran through
-pattern    ff_1p32V_70C           390.4       2278       662        13516  ran through
-pattern    sf_1p08V_0C            391.8       1033       225        14288  stopped at 0.222 us
-pattern    fs_1p32V_70C           353.7        111        23         3478  stopped at 40.5 ns
-pattern    ss_1p08V_0C                -          -         -            -  passed 15 minutes
-pattern    tt samples 1, 5-10   336-570  2200-2217   524-622  13022-13393  ran through
-pattern    tt samples 2, 3, 4         -          -         -            -  passed 15 minutes
-active     tt_1p20V_27C           262.1       1624       426         9616  ran through
-retention  tt deep 0              962.0       6766      1388        36215  ran through
-retention  tt deep 1              981.1       6818      1416        36795  ran through
-retention  ff deep 0              982.1       6909      1568        37537  ran through
-retention  fs deep 0             1240.1       6866      1510        37454  ran through
-retention  sf deep 1              732.8       3000       241        28736  stopped at 3.12 us
-retention  ss deep 1              381.1       1176       157        15464  stopped at 0.444 us
-retention  sf deep 0              178.6        260        60         5444  stopped at 85.5 ns
-retention  ff, fs deep 1; ss 0        -          -         -            -  passed 25 minutes
-wake       tt_1p20V_27C           546.1       4519       518        19660  ran through
-wake       ff_1p32V_70C           554.0       4550       572        19729  ran through
-wake       sf_1p08V_0C            527.5       4464       400        19225  ran through
-wake       fs_1p32V_70C           650.1       4542       557        19794  ran through
-wake       ss_1p08V_0C           2169.0       1709       241        20844  stopped at 0.506 us
-standby    tt_1p20V_27C           656.8       8443       273        23301  ran through
-standby    ff_1p32V_70C           646.3       8450       291        23266  ran through
-standby    sf_1p08V_0C            667.2       8416       201        23186  ran through
-standby    fs_1p32V_70C           767.7       8458       307        23370  ran through
-standby    ss_1p08V_0C           2167.1       1067       128        13878  stopped at 0.424 us
-=========  ===================  =======  =========  ========  ===========  ===================
+==================  ====================================================================
+Benches             Options
+==================  ====================================================================
+every bench         method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 gminsteps=0 rshunt=1e11
+whole macro         klu gminsteps=1, in addition
+==================  ====================================================================
 
-2 Per cycle
-===========
+KLU keeps the factored matrix of the whole macro at 13,379 to 13,388
+non-zeroes at every corner. Sparse 1.3 picks its pivot order from the values
+of the first iteration and filled 40,331 to 43,931 non-zeroes on the read
+deck at typical. Under KLU source stepping failed the
+macro's operating point (design notes, section 4.15), so the macro benches
+take dynamic gmin stepping first. The array starts from a 10 kOhm pull on
+every q and qb that fades out by 50 ns (benches/stimulus/array_ic.inc and
+retention_ic.inc) instead of .ic lines, which made each operating-point
+iteration five times dearer (section 4.16). The operating point of a
+whole-macro run now takes 7 to 13 s of CPU, against 60 to 105 s before.
 
-At tt a clocked cycle of the whole macro costs about 18 s of CPU in the
-pattern bench (20 cycles, 367 s), 17 s in the read bench (8 cycles) and
-17.5 s in the active bench (15 cycles). Entry cycles with the periphery
-clock gated cost less: the retention run (91 clocked cycles and 2 us of
-hold) costs 962 s, about 10.6 s a cycle with the hold included, and the
-wake run (64 cycles and 0.5 us of hold) 546 s. The standby run is mostly
-30 us of hold at the 5 ns step limit (about 6,000 points) and costs 657 s.
+The block benches (rail, loop, startup, retention clock and hold) keep
+Sparse with source stepping, because under KLU their source stepping failed
+the rail bench with the array at ss, and gmin stepping loses their 10 MOhm
+cell pulls (section 4.17).
 
-3 Budget
-========
+The step limit of each bench is given in the following table. A larger
+limit saves time only where the clock is stopped, because elsewhere the
+clock edges and the truncation error set the step.
 
-No ngspice run may take more than 25 minutes of CPU, and a whole sign-off
-run should take under 75 minutes on 8 cores. The retention bench now starts
-from the checkerboard and writes two words (one on the ret edge) instead of
-all 32, which removed 30 write cycles (about 640 ns of simulated time); the
-rail bench leaves the array out at load 0 (11 s instead of about 4 minutes
-a run, same figures at tt deep 0). The bench minutes in signoff/niptide.toml
-are set from the table: retention, wake and standby 25, pattern 15, read
-and active 10, rail 15, loop 5. The runs that pass their limit or stop late
-(retention ff and fs deep 1, ss deep 0; wake, standby, read and pattern at
-ss; three pattern samples) cost about 200 minutes of CPU for no figure,
-the largest waste left; they stand in the pending list under numerics.
+================================  ============  =============================================
+Bench                             Step limit    Note
+================================  ============  =============================================
+read, pattern, active, wake       1 ns          clocked throughout
+retention, standby                50 ns         the clock-stopped hold is stepped by the
+                                                truncation error
+rail                              5 ns
+startup                           20 ns
+retention clock                   0.05 ns       resolves the crowbar current of clock edges
+loop, hold                        none          operating point, AC and DC sweeps
+================================  ============  =============================================
 
-In the clean-clone CI run of commit f0ccbf2 the whole run took 2 h 2 min
-(spec check 6,696 s), over the 120 minute CI limit. The retention runs that
-completed took about 24 minutes each and the others passed 25 minutes, the
-standby runs at sf and fs passed 25 minutes against 13 to 14 for the others,
-the read run at fs passed 10 minutes (it takes about 20 with eight runs at a
-time), and the new ten-sample rail mismatch row at load 1 added ten runs of
-about 12 minutes. That row is now out of CI, and the limits are retention
-12, standby 18 and read 30 minutes, so that the run fits its time while the
-rows that stay open keep a failure inside their limits.
-The clean-clone CI run of commit 7afaccd with these limits took 1 h 22 min
-(spec check 4,294 s, faults 630 s). Its time-out messages read "patience =
-3 triples every time-out", so the minutes above are the configured limits,
-not necessarily the wall time that signoff gives a run.
+2 Comparison at typical
+=======================
 
-4 Sign-off options
-==================
+Each bench was run at tt_1p20V_27C (the retention clock and hold benches at
+ff_1p32V_70C, their only corner) under the options of commit b0539af
+(Sparse, source stepping, .ic start, 5 ns holds), with KLU added to those,
+and under the options of section 1 with either solver. The old-option runs
+used the tree of b0539af and the others the trees of commits 6449e85 to
+42620dd, whose circuits are those of b0539af. Every run is `signoff sim` of
+the bench on a copy of signoff/niptide.toml with 60 minute limits, one
+ngspice process a run and up to eight on the machine's eight cores, so CPU
+varies by about 5 % with the load. CPU is ngspice's total analysis time and
+op its operating point. Time points are accepted and rejected points.
+
+=========  ==========================  =================  ======  =====  ========  ========  ==========
+Bench      Options                     Figure             CPU, s  Op, s  Accepted  Rejected  Iterations
+=========  ==========================  =================  ======  =====  ========  ========  ==========
+read       b0539af, Sparse             2.3377 ns          217.2   89.8   812       188       4710
+read       b0539af, KLU                op failed          119.2   119.2  0         0         1254
+read       section 1, Sparse           2.3377 ns          138.1   16.3   812       188       5096
+read       section 1, KLU              2.3377 ns          98.2    13.5   812       188       5095
+read       section 1, KLU, 5 ns        2.3362 ns          100.5   12.3   741       192       4975
+pattern    b0539af, Sparse             0 errors           427.5   78.0   2208      567       13002
+pattern    b0539af, KLU                op failed          117.8   117.8  0         0         1254
+pattern    section 1, Sparse           0 errors           428.3   18.5   2208      567       13387
+pattern    section 1, KLU              0 errors           268.6   13.2   2208      567       13386
+pattern    section 1, KLU, 5 ns        stop at 0.2420 us  153.6   -      1114      312       8531
+wake       b0539af, Sparse             81.899 ns          499.1   61.1   4560      540       19518
+wake       section 1, Sparse           81.900 ns          510.2   17.7   4559      540       19898
+wake       section 1, KLU              81.900 ns          375.9   11.2   4559      540       19897
+wake       section 1, KLU, 5 ns        81.899 ns          370.1   11.9   3532      545       17838
+active     b0539af, Sparse             99.4787 uA         377.2   105.2  1641      436       9880
+active     section 1, Sparse           99.4762 uA         337.8   20.3   1641      436       10266
+active     section 1, KLU              99.4762 uA         190.6   10.9   1641      436       10264
+active     section 1, KLU, 5 ns        97.5463 uA         184.2   13.4   1531      438       9950
+standby    b0539af, Sparse             0.116824 uA        589.6   66.2   8462      299       23518
+standby    .ic, gmin, KLU, 5 ns        0.115848 uA        550.2   71.9   8458      297       23909
+standby    section 1, KLU, 5 ns        0.115848 uA        480.7   12.6   8458      297       23793
+standby    section 1, KLU, 20 ns       0.115842 uA        288.2   11.4   3959      298       14801
+standby    section 1, Sparse           0.115844 uA        342.9   16.3   3059      296       13091
+standby    section 1, KLU              0.115844 uA        244.1   12.4   3059      296       13088
+standby    section 1, KLU, 200 ns      0.115837 uA        257.6   12.2   2611      297       12103
+retention  b0539af, Sparse, deep 1     0 errors, 0.6060   916.9   68.2   6861      1445      36823
+retention  b0539af, KLU, deep 1        0 errors, 0.6065   789.9   70.8   6860      1445      37428
+retention  .ic, gmin, KLU, 5 ns, d. 1  stop at 3.1014 us  371.4   -      3009      353       14866
+retention  .ic, gmin, KLU, d. 1        0 errors, 0.6062   768.2   72.9   6504      1444      36467
+retention  section 1, Sparse, deep 1   0 errors, 0.6062   1014.7  20.5   6504      1444      36461
+retention  section 1, KLU, deep 1      0 errors, 0.6062   743.4   12.6   6504      1444      36463
+retention  section 1, KLU, deep 0      stop at 3.3619 us  408.6   -      3848      673       21006
+=========  ==========================  =================  ======  =====  ========  ========  ==========
+
+The retention figure is the bit errors and VDDA at the end of the hold in
+volts. A dash stands for an operating-point time that a stopped run does not
+report. The block benches print no rusage, so their CPU below is the user
+time of the whole `signoff sim` call divided by its runs, and their figures
+compare as the following table shows.
+
+===============  =================================  ========================  ========================  =============
+Bench            Case                               Sparse                    KLU                       CPU, s a run
+===============  =================================  ========================  ========================  =============
+rail             deep 0, no load                    15.264 mV                 15.264 mV                 8 and 8
+rail             deep 0, load 1                     5.522 mV                  5.222 mV                  420 and 393
+loop             deep 0 and 1, load 0 and 1         74.68, 74.19, 64.71,      74.62, 74.07, 64.69,      7 and 7
+                                                    64.05 deg                 63.86 deg
+startup          deep 0                             16.475 us                 16.460 us                 30 and 28
+retention clock  ff_1p32V_70C                       -0.0008239 uA             -0.0008238 uA             222.7 and 241.6
+hold             ff_1p32V_70C, 70 C, two samples    186.89 and 193.48 mV      the same                  0.1 and 0.1
+===============  =================================  ========================  ========================  =============
+
+At typical the solver leaves every figure of the macro unchanged to the last
+printed digit and cuts CPU by 26 to 44 %, most in the factor where Sparse
+filled up to 3.3 times as many non-zeroes. The pulled start cut the
+operating point by 50 to 94 s. The standby figure moved by 1 nA (0.8 %)
+between source stepping and gmin stepping, although the two operating points
+agree to 0.5 mV at every node, so what the first nanoseconds leave in high-
+impedance internal nodes sets it to about 1 nA. The rail figures moved by up
+to 0.3 mV and the phase margins by up to 0.19 degrees with the solver. A 5
+ns limit in the clocked benches saved nothing and changed the active current
+by 2 %, and a limit above 20 ns saves little in the standby run, whose cost
+is then the 54 clocked entry cycles.
+
+3 Measured runs and budget
+==========================
+
+3.1 Whole-macro runs
+--------------------
+
+The whole-macro benches were run at every corner under the options of
+section 1 (`signoff sim` on a copy of signoff/niptide.toml with 60 minute
+limits, trees of commits 82d5cae to 42620dd, whose decks differ only in
+where the options stand). The following table gives each run. A stop is
+"timestep too small" at the time given.
+
+=========  ==============  =================================  ======  ========  ========  ==========
+Bench      Run             Figure or stop                     CPU, s  Accepted  Rejected  Iterations
+=========  ==============  =================================  ======  ========  ========  ==========
+retention  tt, deep 0      stop at 3.3619 us, 10th read       408.6   3848      673       21006
+retention  tt, deep 1      0 errors, hold end 0.6062 V        743.4   6504      1444      36463
+retention  ss, deep 0      stop at 3.1217 us, after the wake  290.5   2571      242       13740
+retention  ss, deep 1      stop at 3.1019 us, at the wake     277.1   2629      246       14407
+retention  sf, deep 0      stop at 0.2206 us, entry trip      97.9    701       136       5360
+retention  sf, deep 1      stop at 3.3824 us, 11th read       430.0   3973      575       20449
+retention  ff, deep 0      0 errors, hold end 0.7981 V        699.0   6579      1541      36215
+retention  ff, deep 1      0 errors, hold end 0.5996 V        735.5   6619      1576      36648
+retention  fs, deep 0      0 errors, hold end 0.8137 V        740.6   6548      1518      36695
+retention  fs, deep 1      0 errors, hold end 0.6087 V        724.3   6574      1498      36753
+standby    tt_1p20V_27C    0.115844 uA                        244.1   3059      296       13088
+standby    ss_1p08V_0C     stop at 0.4334 us, entry trip      142.6   1100      137       7505
+standby    sf_1p08V_0C     0.097671 uA                        264.2   3045      226       12794
+standby    ff_1p32V_70C    0.428809 uA                        251.0   3028      264       12448
+standby    fs_1p32V_70C    0.193803 uA                        259.9   3075      315       12866
+wake       tt_1p20V_27C    81.900 ns, 0 errors                375.9   4559      540       19897
+wake       ss_1p08V_0C     83.099 ns, 0 errors                420.2   4481      438       20393
+wake       sf_1p08V_0C     82.455 ns, 0 errors                393.3   4502      429       19223
+wake       ff_1p32V_70C    81.317 ns, 0 errors                379.5   4551      515       19386
+wake       fs_1p32V_70C    81.619 ns, 0 errors                382.3   4595      581       20140
+pattern    tt_1p20V_27C    0 errors, 583.4 mV                 268.6   2208      567       13386
+pattern    ss_1p08V_0C     0 errors, 323.4 mV                 281.5   2154      559       13744
+pattern    sf_1p08V_0C     0 errors, 381.3 mV                 261.3   2145      487       12655
+pattern    ff_1p32V_70C    0 errors, 842.5 mV                 265.7   2254      605       13489
+pattern    fs_1p32V_70C    0 errors, 845.7 mV                 258.7   2243      581       13393
+read       tt_1p20V_27C    2.3377 ns                          110.3   812       188       5094
+read       ss_1p08V_0C     3.5391 ns                          101.2   792       181       5175
+read       sf_1p08V_0C     2.8911 ns                          97.5    788       155       4757
+read       ff_1p32V_70C    1.7618 ns                          107.1   830       204       5131
+read       fs_1p32V_70C    2.0570 ns                          103.4   828       202       5132
+active     tt_1p20V_27C    99.4762 uA, 0 errors               190.6   1641      436       10264
+=========  ==============  =================================  ======  ========  ========  ==========
+
+The pattern figure is the smallest data-line split at sense enable, and the
+hold end is VDDA at the end of the 2 us hold. Of the ten mismatch samples of
+the pattern bench at typical (same command with --samples 10, tree of
+42620dd) samples 4, 5, 6, 8, 9 and 10 read back with no bit error (smallest
+data-line split 469.5 mV, 262 to 278 s each), and samples 1, 2, 3 and 7 stop
+at 0.2620, 0.2019, 0.2620 and 0.0836 us (62 to 180 s).
+
+Five retention runs read back every word, and five stop: one at the entry
+trip, two as VDDA and VDDP come up at the wake and two where the sense
+amplifiers fire in the read-back (design notes, section 4.20). The standby
+run at ss stops at the entry trip. Every read, pattern and wake run ran
+through. The planted fault sense_stage_dropped, applied to a copy of commit
+c64ce6c, still fails read_access at tt and ss with no value, as its patch
+describes (95 s a run).
+
+3.2 Block runs
+--------------
+
+The block benches print no rusage, so the CPU of the following table is the
+user time of one `signoff sim` call divided by its runs, on the tree of
+42620dd. Under the sign-off options the rail runs with the array take the
+longest time of the sign-off run. KLU gave the same figures there to 0.3 mV
+in 6.4 to 6.9 minutes a run, but its source stepping failed the operating
+point at ss (section 1), so the rail bench keeps Sparse and the KLU column
+shows what it would save.
+
+===============  =====================================  ======================  ======================
+Bench            Runs                                   CPU a run, Sparse (s)   CPU a run, KLU (s)
+===============  =====================================  ======================  ======================
+rail             tt, load 1, deep 0 and 1               about 420               393
+rail             ss, load 1                             628                     op failed
+rail             sf, load 1                             499                     416
+rail             ff, load 1                             905                     400
+rail             fs, load 1                             668                     383
+rail             every corner and level, no load        8                       9
+loop             every corner, level and load           8                       7
+startup          every corner                           30                      28
+retention clock  ff_1p32V_70C                           223                     242
+hold             one sample                             0.1                     0.1
+===============  =====================================  ======================  ======================
+
+3.3 Budget
+----------
+
+A whole sign-off run holds the runs counted in the following table, from
+the rows of signoff/niptide.limits.toml and signoff/niptide.toml and the
+two faults, each of which reruns its row at every corner. The CPU is the
+sum of the measured runs above, with every retention and standby run taken
+as if it ran through (743 s and 265 s) and every pattern sample as a
+nominal run (281 s). Runs that share a bench, corner and condition are
+counted once for each row, so the sum errs high.
+
+====================================  ====  ========
+Runs                                  Runs  CPU, s
+====================================  ====  ========
+retention, 5 corners, 2 levels        10    7430
+rail with the array, Sparse           10    6240
+pattern, 5 corners and 10 samples     15    4150
+wake, 5 corners                       5     1950
+standby, 5 corners                    5     1330
+read, 5 corners                       5     520
+read under sense_stage_dropped        5     480
+rail without the array                50    420
+hold, 2 corners, 2 temperatures       800   400
+active                                1     190
+retention clock                       1     220
+loop                                  20    160
+startup                               5     150
+sequencer, Icarus                     1     10
+total                                 933   23650
+====================================  ====  ========
+
+The rail runs without the array are rail_settling and rail_level at load 0
+(20), the mismatch row (20) and swapped_level_taps (10), and each hold run
+is counted at 0.5 s with its butterfly script. The total is 394 minutes of
+CPU, 49 minutes on 8 cores. The longest run is the rail run at ff with the
+array (15.1 minutes under Sparse), so the sign-off run takes 49 to 63
+minutes on 8 cores, depending on when that run starts. With KLU in the rail
+runs that hold under it, the total falls to about 21,850 s (46 minutes on 8
+cores), the longest run becomes a retention run (12.4 minutes), and the
+bound is 46 to 57 minutes.
+
+The bench minutes in signoff/niptide.toml are twice the largest CPU above,
+rounded up, as the following table shows.
+
+===============  ==================  =======
+Bench            Largest CPU, min    Minutes
+===============  ==================  =======
+rail             15.1                31
+retention        12.4                25
+wake             7.0                 15
+pattern          4.7                 10
+standby          4.4                 10
+retention clock  4.0                 10
+active           3.2                 7
+read             1.8                 5
+loop             0.1                 5
+startup          0.5                 3
+===============  ==================  =======
+
+Two runs exceed the 12 minute aim for one run: the rail run at ff with the
+array under Sparse (15.1 minutes) and the retention runs that read back
+(11.6 to 12.4 minutes). A retention run costs about 43 time points an entry
+cycle (ss, deep 1), set by the clock edges, and about 110 a read cycle. Its
+49 entry cycles and 32 reads are required, and the 2 us hold now costs about
+60 points of 6,500.
+
+4 Relaxed tolerances
+====================
 
 The options were `method=gear reltol=1e-3 gminsteps=0 rshunt=1e11` and are
 now `method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 gminsteps=0

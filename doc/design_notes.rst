@@ -368,26 +368,30 @@ its fix. Figures name the run that made them.
    is more than a few of its regeneration times, tens of picoseconds. The
    pulse line stays in the rail benches, with a comment
    that says what it does, until the rail runs are repeated without it.
-   The read, wake, pattern and active benches run at a 1 ns step limit;
-   retention and standby at 5 ns.
+   The read, wake, pattern and active benches run at a 1 ns step limit,
+   and retention and standby at 50 ns (section 4.19).
 
 4.15 Source stepping under KLU failed the operating point
    With klu added to the sign-off options and nothing else changed, the
    operating point of the whole macro failed on the read and pattern decks
    at tt_1p20V_27C (after 119 s and 118 s of CPU) and on the retention deck
    at ss_1p08V_0C deep 1, where the first step at zero supply found a
-   singular matrix at a flop's clkneg and the transient operating point that
-   follows failed at the internal node of the blanking resistor XRk. Sparse
-   1.3 had converged on the same decks. Dynamic gmin stepping under KLU
-   converged on every one of them, and on the retention deck at ss deep 1 it
-   found the operating point of Sparse with source stepping to within 5 mV
-   at every node (VDD current 81.605 nA against 81.607 nA) in 51 s instead
-   of 166 s. The whole-macro benches therefore add klu and gminsteps=1 in
-   benches/common/macro.inc. The block benches keep Sparse with source
-   stepping: under KLU their source stepping converged on every loop and
-   startup run and on every rail run without the array, but failed the rail
-   bench with the array at ss_1p08V_0C at both levels, and gmin stepping
-   loses their cell pulls (section 4.17).
+   singular matrix at a flop's clkneg and the transient operating point
+   that follows failed at the internal node of the blanking resistor XRk.
+   Sparse 1.3 had converged on the same decks. Dynamic gmin stepping under
+   KLU converged on every one of them, and on the retention deck at ss deep
+   1 it found the operating point of Sparse with source stepping to within
+   5 mV at every node (VDD current 81.605 nA against 81.607 nA) in 51 s
+   instead of 166 s. The whole-macro benches therefore add klu and
+   gminsteps=1 in benches/common/macro.inc. Where it converged, source
+   stepping under KLU could also land elsewhere: on the retention deck at
+   tt deep 1 it put a stack node of the row decoder at 1.07 V instead of
+   0.46 V and the hand-off aid 16 mV lower, with 217.7 nA from VDD against
+   141.8 nA. The block benches keep Sparse with source stepping, because
+   under KLU their source stepping converged on every loop and startup run
+   and on every rail run without the array, but failed the rail bench with
+   the array at ss_1p08V_0C at both levels, while gmin stepping loses their
+   cell pulls (section 4.17).
 
 4.16 The .ic lines made every operating-point iteration dear
    On the retention deck at tt_1p20V_27C deep 1 an operating-point
@@ -403,18 +407,18 @@ its fix. Figures name the run that made them.
 4.17 A 10 MOhm pull lost to gmin stepping
    With pulls of 10 MOhm, as in the block benches' retention load, gmin
    stepping put all 256 cells of the retention deck at their metastable
-   point (q and qb near 0.49 V) at sf_1p08V_0C and ff_1p32V_70C with deep 0,
-   the supply drew 186 uA and 699 uA (with the target slip of section 4.18
-   still in), and both runs stopped with "timestep
-   too small" 11 ns in. Gmin stepping starts with 1 mS on every node, which
-   swamps 0.1 uS, and then follows the symmetric solution. The pulls are
-   now 10 kOhm, and the retention decks at ss, sf, ff and fs with either
-   level found every cell in its state, with 124 nA to 1.32 uA from VDD, in
-   8.6 to 12.3 s. The rail and loop benches keep their 10 MOhm pulls and
-   source stepping, because under gmin stepping those pulls put the array
-   at its metastable point (rail bench at tt_1p20V_27C deep 0 load 1,
-   324 uA, stopped at 118 ns), and a stronger pull would load the loop
-   bench's AC run, which linearises with the pull still on.
+   point (q and qb near 0.49 V) at sf_1p08V_0C and ff_1p32V_70C with deep
+   0, the supply drew 186 uA and 699 uA (with the target slip of section
+   4.18 still in), and both runs stopped with "timestep too small" 11 ns
+   in. Gmin stepping starts with 1 mS on every node, which swamps 0.1 uS,
+   and then follows the symmetric solution. The pulls are now 10 kOhm, and
+   the retention decks at ss, sf, ff and fs with either level found every
+   cell in its state, with 124 nA to 1.32 uA from VDD, in 8.6 to 12.3 s.
+   The rail and loop benches keep their 10 MOhm pulls and source stepping,
+   because under gmin stepping those pulls put the array at its metastable
+   point (rail bench at tt_1p20V_27C deep 0 load 1, 324 uA, stopped at 118
+   ns), and a stronger pull would load the loop bench's AC run, which
+   linearises with the pull still on.
 
 4.18 A parameter pasted into a behavioural source without parentheses
    In the first pulls the target was written {1-deep}*v(xdut.vdda), and
@@ -434,21 +438,22 @@ its fix. Figures name the run that made them.
 
 4.20 Stops after the wake
    Under the options of section 4.15 the retention runs stop in three
-   places (tree of commit 82d5cae, with the circuits of b0539af): at the entry trip (sf_1p08V_0C deep
-   0 at 0.2206 us), as VDDA and VDDP come up at the wake (ss_1p08V_0C deep
-   1 at 3.1019 us, 1.9 ns after the wake edge, and deep 0 at 3.1217 us, in
-   the first cycle after it), and where the sense amplifiers fire in the
-   read-back (tt_1p20V_27C deep 0 at 3.3619 us in the tenth read, sf deep 1
-   at 3.3824 us). At the wake the header and the periphery switch close
-   together, VDDP rises from about 0.58 V at 0.3 V/ns and every periphery
-   latch resolves while the step is 100 to 200 ps, the same event as a
-   sense-amplifier stop. The tt deep 0 stop falls at the same 3.3619 us
-   under Sparse and KLU, with either operating point and with a 5 ns or
-   50 ns hold limit, because the wake edge brings every trajectory back to
-   the same time points. A run that ran through under one option set can
-   stop under another: retention at tt deep 1 stopped at the wake
-   (3.1014 us) with gmin stepping and a 5 ns limit, and ran through with a
-   50 ns limit or with source stepping.
+   places (tree of commit 82d5cae, with the circuits of b0539af): at the
+   entry trip (sf_1p08V_0C deep 0 at 0.2206 us), as VDDA and VDDP come up
+   at the wake (ss_1p08V_0C deep 1 at 3.1019 us, 1.9 ns after the wake
+   edge, and deep 0 at 3.1217 us, in the first cycle after it), and where
+   the sense amplifiers fire in the read-back (tt_1p20V_27C deep 0 at
+   3.3619 us in the tenth read, sf deep 1 at 3.3824 us). At the wake the
+   header and the periphery switch close together, VDDP rises from about
+   0.58 V at 0.3 V/ns and every periphery latch resolves while the step is
+   100 to 200 ps, the same event as a sense-amplifier stop. The tt deep 0
+   stop falls at 3.3619 us here and at 3.36 us in the CI runs of f0ccbf2
+   and 7afaccd under Sparse, source stepping and a 5 ns hold limit, because
+   the wake edge brings every trajectory back to the same time points. A
+   run that ran through under one option set can stop under another:
+   retention at tt deep 1 stopped at the wake (3.1014 us) with gmin
+   stepping and a 5 ns limit, and ran through with a 50 ns limit or with
+   source stepping.
 
 4.21 The shunt resistors count in the standby current
    rshunt = 1e11 ties every node, the devices' internal nodes included, to

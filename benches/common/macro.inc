@@ -28,6 +28,6 @@ xloadr ready 0 cparasitic c=10e-15
 
 * solver and operating point
 * KLU keeps the factor near 13,400 non-zeroes, where Sparse 1.3 orders from
-* the first iteration and filled up to 148,830 at fs. Gmin stepping is taken
+* the first iteration and fills three times as many. Gmin stepping is taken
 * ahead of source stepping, which failed under KLU (design notes, 4.15).
 .option klu gminsteps=1
