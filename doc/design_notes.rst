@@ -455,6 +455,15 @@ its fix. Figures name the run that made them.
    stepping and a 5 ns limit, and ran through with a 50 ns limit or with
    source stepping.
 
+   The solver does not move the stops. The pattern deck at tt_1p20V_27C,
+   cut to 0.30 us, was run with mismatch seeds 11 to 25 under KLU and under
+   Sparse, both with gmin stepping and the pulled start (deck of the
+   --samples 10 run of 42620dd with its seed and stop time changed). Both
+   stopped at the same 4 of 15 seeds at the same instants (seeds 15 and 17
+   at 40.73 ns, just after a clock edge, and seeds 20 and 21 at 0.2220 us,
+   as the sense amplifiers fired in the second read), and KLU took 2,369 s
+   for the 15 runs against 4,036 s.
+
 4.21 The shunt resistors count in the standby current
    rshunt = 1e11 ties every node, the devices' internal nodes included, to
    ground, and what flows through it is drawn from VDD. On the standby deck
