@@ -122,12 +122,14 @@ printed digit and cuts CPU by 26 to 44 %, most in the factor where Sparse
 filled up to 3.3 times as many non-zeroes. The pulled start cut the
 operating point by 50 to 94 s. The standby figure moved by 1 nA (0.8 %)
 between source stepping and gmin stepping, although the two operating points
-agree to 0.5 mV at every node, so what the first nanoseconds leave in high-
-impedance internal nodes sets it to about 1 nA. The rail figures moved by up
-to 0.3 mV and the phase margins by up to 0.19 degrees with the solver. A 5
-ns limit in the clocked benches saved nothing and changed the active current
-by 2 %, and a limit above 20 ns saves little in the standby run, whose cost
-is then the 54 clocked entry cycles.
+agree to 0.5 mV at every node, so what the first nanoseconds leave in
+high-impedance internal nodes sets it to about 1 nA. The rail figures moved
+by up to 0.3 mV and the phase margins by up to 0.19 degrees with the solver,
+and over 15 mismatch seeds of a shortened pattern deck KLU and Sparse
+stopped at the same four seeds at the same instants (design notes, section
+4.20). A 5 ns limit in the clocked benches saved nothing and changed the
+active current by 2 %, and a limit above 20 ns saves little in the standby
+run, whose cost is then the 54 clocked entry cycles.
 
 3 Measured runs and budget
 ==========================
