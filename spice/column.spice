@@ -34,6 +34,6 @@ xmx  BL BLB DL DLB SEL SEL_N VDDP VSS colmux
 * data lines of the bit: precharge, write driver, sense amplifier
 xpcd DL DLB PRE_N VDDP precharge
 xwd  DL DLB D WEN_N VDDP VSS write_driver
-xsa  DL DLB SAE SA SAB VDDP VSS sense_amp
+xsa  DL DLB SAE SAE SA SAB VDDP VSS sense_amp
 
 .ends column
