@@ -23,18 +23,37 @@ tran 1e-9 $&tstop
 .include common/check_reads.inc
 
 .control
-* ten whole cycles from the first write
-let from = tread[0] - 20e-9
-let to = from + 200e-9
-let current = 1
-meas tran current avg i(vdd) from=$&from to=$&to
-let failed = failed + (current gt 0)
-let idd_ua = -current * 1e6
+* four whole cycles of each pattern
+let window = 4 * tperiod
+let mild_to = tmild + window
+let toggle_to = ttoggle + window
+let flip_to = tflip + window
+let mild = 1
+let toggle = 1
+let flip = 1
+meas tran mild avg i(vdd) from=$&tmild to=$&mild_to
+meas tran toggle avg i(vdd) from=$&ttoggle to=$&toggle_to
+meas tran flip avg i(vdd) from=$&tflip to=$&flip_to
+let failed = failed + (mild gt 0) + (toggle gt 0) + (flip gt 0)
+let idd_mild_ua = -mild * 1e6
+let idd_toggle_ua = -toggle * 1e6
+let idd_flip_ua = -flip * 1e6
+let idd_ua = idd_mild_ua
+if idd_toggle_ua gt idd_ua
+  let idd_ua = idd_toggle_ua
+end
+if idd_flip_ua gt idd_ua
+  let idd_ua = idd_flip_ua
+end
 if failed gt 0
   echo "active: $&failed measurements did not run"
 else
+  echo "idd_mild_ua = $&idd_mild_ua"
+  echo "idd_toggle_ua = $&idd_toggle_ua"
+  echo "idd_flip_ua = $&idd_flip_ua"
   echo "idd_ua = $&idd_ua"
   echo "bit_errors = $&bit_errors"
+  echo "min_sense_mv = $&min_sense_mv"
 end
 rusage all
 .endc

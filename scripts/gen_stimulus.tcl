@@ -8,20 +8,34 @@ set period   20e-9
 set edge     100e-12
 set sources  {clk rst_n en we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 ret}
 
+# input hold after the clk edge that the datasheet states, and the clk
+# transition (10 to 90 %) that it covers; the input_hold bench checks both
+set input_hold   1.0e-9
+set clock_10_90  1.0e-9
+
 # ----------------------------------------------------------------------------
 # Program builder
 # ----------------------------------------------------------------------------
 # A program is a list of edges. Each edge holds the pin values that the
 # rising clock edge samples, and the inputs change half a period earlier.
+# A program started with a hold instead changes its inputs that long after
+# the clock edge before, both times taken at half VDD, with clock and input
+# transitions of the given length.
 # dout is the value that the data outputs hold: the last read, or 0 after
 # reset and from the edge that samples ret high on (iso clamps dout low, and
 # the data latches are cleared on the wake). Each read records it as the
 # prior value, which the read check needs to see every changing bit swing.
 
-proc program_start {} {
-    global program state clock_time memory reads hold_window dout
+proc program_start {{transition ""} {hold ""}} {
+    global program state clock_time memory reads hold_window dout marks
+    global edge clock_edge input_edge input_after
+    if {$transition eq ""} { set transition $edge }
+    set clock_edge $transition
+    set input_edge $transition
+    set input_after $hold
     set program {}
     set hold_window {}
+    set marks {}
     set memory [dict create]
     set reads {}
     set dout 0
@@ -36,6 +50,12 @@ proc edge {args} {
     lappend program [dict merge $state [dict create time $clock_time]]
     set clock_time [expr {$clock_time + $period}]
     if {[dict get $state ret]} { set dout 0 }
+}
+
+# Names the clock edge that comes next; the stimulus file gives its time.
+proc mark {name} {
+    global marks clock_time
+    lappend marks $name $clock_time
 }
 
 proc idle {count} {
@@ -111,7 +131,7 @@ proc pin_level {pin value inverted} {
 
 # Returns time and level pairs of the pin's source.
 proc pwl_points {pin invert_by_deep} {
-    global program period edge
+    global program period edge clock_edge input_edge input_after
     if {$pin eq "rst_n"} {
         return [list 0 0 10e-9 0 [expr {10e-9 + $edge}] {{vdd}}]
     }
@@ -119,11 +139,16 @@ proc pwl_points {pin invert_by_deep} {
         set points [list 0 0]
         foreach entry $program {
             set rise [dict get $entry time]
-            lappend points $rise 0 [expr {$rise + $edge}] {{vdd}}
+            lappend points $rise 0 [expr {$rise + $clock_edge}] {{vdd}}
             set fall [expr {$rise + $period / 2}]
-            lappend points $fall {{vdd}} [expr {$fall + $edge}] 0
+            lappend points $fall {{vdd}} [expr {$fall + $clock_edge}] 0
         }
         return $points
+    }
+    if {$input_after eq ""} {
+        set lead [expr {$period / 2}]
+    } else {
+        set lead [expr {$period - $clock_edge / 2 - $input_after + $input_edge / 2}]
     }
     set din_inverted [expr {$invert_by_deep && [string match din* $pin]}]
     set level [pin_level $pin 0 $din_inverted]
@@ -132,18 +157,18 @@ proc pwl_points {pin invert_by_deep} {
         set inverted [expr {$din_inverted || ($pin eq "addr0" && [dict get $entry deep_swap])}]
         set next [pin_level $pin [pin_value $entry $pin] $inverted]
         if {$next eq $level} { continue }
-        set change [expr {[dict get $entry time] - $period / 2}]
+        set change [expr {[dict get $entry time] - $lead}]
         if {$pin eq "ret" && [dict get $entry ret_delay] ne ""} {
             set change [dict get $entry ret_delay]
         }
-        lappend points $change $level [expr {$change + $edge}] $next
+        lappend points $change $level [expr {$change + $input_edge}] $next
         set level $next
     }
     return $points
 }
 
 proc write_stimulus {path title {invert_by_deep 0}} {
-    global sources reads program clock_time hold_window period
+    global sources reads program clock_time hold_window period marks
     set out [open_generated $path $title]
     puts $out "* pin drivers, 500 Ohm source impedance"
     foreach pin $sources {
@@ -162,6 +187,9 @@ proc write_stimulus {path title {invert_by_deep 0}} {
     if {[llength $hold_window]} {
         puts $out "let thold_start = [format %.5g [lindex $hold_window 0]]"
         puts $out "let thold_end = [format %.5g [lindex $hold_window 1]]"
+    }
+    foreach {name time} $marks {
+        puts $out "let $name = [format %.5g $time]"
     }
     if {[llength $reads]} {
         set times {}
@@ -302,15 +330,58 @@ clock_stop 30e-6
 edge en 0 ret 1
 write_stimulus $outdir/standby.inc "Deep retention standby stimulus"
 
-# active: alternating write and read at 50 MHz
+# active: alternating write and read at 50 MHz, in three windows of four
+# cycles. In the first the read repeats the address just written and din
+# changes on writes only. In the other two every address bit toggles on every
+# edge, which allows only an address and its complement, so every write goes
+# to word 21 and every read to word 10 (written in the first window). In the
+# second window din toggles on every edge too, so every write stores the same
+# word. In the third every write stores the inverse of the word before it,
+# and din takes that inverse on the read edge before the write. The din
+# registers are clocked on writes only, so the third window is the heavier
+# one for this circuit.
 program_start
 idle 3
-for {set i 0} {$i < 6} {incr i} {
+mark tmild
+for {set i 0} {$i < 2} {incr i} {
     set addr [expr {(7 * $i + 3) & 31}]
     write_word $addr [expr {$i & 1 ? 0x3C : 0xC3}]
     read_word $addr
 }
+set toggle_addr 21
+set read_addr [expr {$toggle_addr ^ 31}]
+write_word $toggle_addr 0x55
+mark ttoggle
+for {set i 0} {$i < 2} {incr i} {
+    read_word $read_addr din 0xAA
+    write_word $toggle_addr 0x55
+}
+mark tflip
+set data 0x55
+for {set i 0} {$i < 2} {incr i} {
+    set data [expr {$data ^ 0xFF}]
+    read_word $read_addr din $data
+    write_word $toggle_addr $data
+}
 write_stimulus $outdir/active.inc "Active current stimulus"
+
+# input_hold: every input changes exactly the datasheet's hold after the
+# clock edge, with a slow clock edge. Each access and the idle edge after
+# them differ from the edge before in every input that the access uses, so
+# a register that takes the next edge's value instead writes or reads the
+# wrong word, or none. Word 1 is written with 0xFF first, so that both
+# writes under test flip their cells.
+program_start [expr {$clock_10_90 / 0.8}] $input_hold
+idle 3
+mark tfirst
+write_word 1 0xFF
+write_word 30 0xFF
+write_word 1 0x00
+read_word 30 din 0xFF
+read_word 1 din 0x00
+edge en 0 we 0 addr 30 din 0xFF
+require_full_swing input_hold
+write_stimulus $outdir/input_hold.inc "Input hold stimulus, slow clock edge"
 
 # ----------------------------------------------------------------------------
 # Power-up state of the array
