@@ -10,7 +10,7 @@ Vdeep deep 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(vdd) v(xdut.vddp) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(xdut.xper.sae)
 + v(xdut.xper.xbit0.dl) v(xdut.xper.xbit0.dlb) v(xdut.xper.xbit1.dl) v(xdut.xper.xbit1.dlb)
 + v(xdut.xper.xbit2.dl) v(xdut.xper.xbit2.dlb) v(xdut.xper.xbit3.dl) v(xdut.xper.xbit3.dlb)
@@ -45,12 +45,22 @@ foreach bit 0 1 2 3 4 5 6 7
   end
 end
 let access_ns = access * 1e9
+
+* periphery rail droop through the accesses
+let from = tread[0] - 3 * tperiod
+let vddp_idle = -1
+let vddp_low = -1
+meas tran vddp_idle find v(xdut.vddp) at=$&from
+meas tran vddp_low min v(xdut.vddp) from=$&from to=$&tstop
+let failed = failed + (vddp_idle lt 0) + (vddp_low lt 0)
+let vddp_droop_mv = (vddp_idle - vddp_low) * 1000
 if failed gt 0
   echo "read: $&failed measurements did not run"
 else
   echo "access_ns = $&access_ns"
   echo "bit_errors = $&bit_errors"
   echo "min_sense_mv = $&min_sense_mv"
+  echo "vddp_droop_mv = $&vddp_droop_mv"
 end
 rusage all
 .endc
