@@ -36,25 +36,38 @@ iref       input      analog  bias current into the pin, 20 nA (16 to 24 nA)
 VDD, VSS   supply             1.08 to 1.32 V
 =========  =========  ======  ====================================================
 
-The timing rules below apply to the synchronous pins. The ret and deep pins
-are not synchronised inside the macro, so they must meet the setup and hold
-times of the sequencer's always-on flip-flops; a ret that changes inside the
-window may leave the state flip-flops split between wake and retention. The
-values cover the kit's slow Liberty (1.08 V, 125 C) for sg13g2_dfrbpq_1, which
-gives up to 0.83 ns of setup and 0.31 ns of hold over its slew and load
-table, with margin for the clock buffer inside the macro. They were read
-from the Liberty file, not simulated at the macro pins. The clock gate of
-the always-on logic delays its clock by one or2 delay, at most 0.18 ns in
-the slow Liberty, which the 0.5 ns hold covers for clock transitions up to
-about 2 ns. The wake bench drops
-ret 0.5 ns after a clock edge, the latest change that the hold rule allows,
-so its wake time includes the wait for the next edge.
+The timing rules below apply to the synchronous pins. Times are taken where
+clk and the input cross half VDD, and clk must rise within 1 ns (10 to 90 %).
+
+The registers of en, we, addr and din sit on VDDP behind the periphery clock
+gate (sg13g2_lgcp_1) and a clock buffer, and din behind a second gate that
+opens on writes only, so they take the clock later than the pin. In the slow
+Liberty (1.08 V, 125 C) the gate takes 0.39 ns and the buffer 0.22 ns at a
+clk transition of 1.26 ns (20 to 80 %, slower than the 1 ns edge allowed
+here), and the flip-flop hold behind the buffer adds less than 0.1 ns. The
+ret and deep pins are not synchronised inside the macro. They reach the
+sequencer's always-on flip-flops through the or2 of its clock gate, which
+takes 0.18 ns at a sharp clk edge and 0.42 ns at a 1.26 ns transition in
+the slow Liberty, and sg13g2_dfrbpq_1 needs up to 0.31 ns of hold and
+0.83 ns of setup over its table. A ret that changes inside the window may
+leave the state flip-flops split between wake and retention. The 1.0 ns hold
+covers both paths. The input_hold bench changes every input with a sharp
+edge exactly 1.0 ns after a 1 ns clk edge at ss_1p08V_0C, writes two words
+and reads both back without error. It measured 0.58 ns from clk to the
+input register clocks and 0.41 ns to the always-on clock (`signoff sim`,
+input_hold bench, circuit of commit 1a111ee). The setup covers the din clock
+gate as well, whose and3 and latch setup take at most 0.8 ns in the slow
+Liberty. The setup was read from the Liberty file, not simulated at the
+macro pins. The wake bench still drops ret 0.5 ns after a clk edge of
+0.1 ns, inside the 1.0 ns hold, where the or2 takes under 0.2 ns, and its
+wake time includes the wait for the next edge.
 
 =====================================================  ===========
 Rule                                                   Value
 =====================================================  ===========
+clk rise and fall time, 10 to 90 %                     at most 1 ns
 setup of en, we, addr, din, ret, deep to clk rising    1.0 ns
-hold of en, we, addr, din, ret, deep after clk rising  0.5 ns
+hold of en, we, addr, din, ret, deep after clk rising  1.0 ns
 clk cycles after the edge that samples ret high,       49
 before clk may stop
 edges from the wake edge to the first served access    3
@@ -68,11 +81,13 @@ edges from the wake edge to the first served access    3
 
 An access is registered on the rising edge of clk when en and ready are
 high. The wordline opens once the address registers and predecode have
-settled, the sense amplifier fires two delay stages later, and the wordline
-closes two stages after that. The bitlines are precharged while clk is low.
-A write pulls one data line low through the column mux while the wordline is
-open. Read data appear on dout within the access time and are held until the
-next read.
+settled. In a read the sense amplifier fires a long and a short delay stage
+later, and the wordline closes with it, so the bitlines of the row swing
+only as far as sensing needs. In a write the wordline stays open one long
+stage longer while one data line is pulled low through the column mux. The
+din registers are clocked on writes only. The bitlines are precharged while
+clk is low. Read data appear on dout within the access time and are held
+until the next read.
 
 3.2 Retention entry
 -------------------

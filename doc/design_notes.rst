@@ -65,6 +65,107 @@ its fix. Figures name the run that made them.
    The wordline now closes one short stage after sense enable, and the same
    bench drew 98.0 uA (`signoff sim`, before the change of section 4.1).
 
+2.4 Active current under a toggling pattern
+   The active bench alternated a write with a read of the same word, so the
+   address changed every second cycle and din on writes only, and drew
+   99.5 uA at tt_1p20V_27C against the 100 uA limit. With every address
+   and din bit toggling on every edge the same circuit drew 104.5 uA
+   (99.0 uA on the first pattern over the same eight cycles; `signoff sim`
+   of the active bench with both patterns on the circuit of b0539af). A
+   copy of the first deck, run with ngspice alone and the periphery supply
+   split by block, gave 39 uA in the bit slices, 21 uA in the timing block,
+   19 uA in the input registers, 12 uA in the sequencer, 6 uA in the clock
+   gate and buffer and 3 uA in the row decoder. A finer split of the bit
+   slices gave 19 uA of bitline and data-line precharge and 16 uA in the
+   output latches, and of the timing block 8 uA in the delay stages, 5 uA in
+   the precharge buffer and 3 uA in the sense-enable buffer. Three causes
+   were removed.
+
+   - The output latch conducted through. While the sense amplifier is not
+     isolated its outputs follow the data lines, so in a write one of them
+     stops near the PMOS threshold for the rest of the cycle, and the
+     inverters of the output latch drew about 12 uA in windows where dout
+     did not change. The isolation is now also cut off through every write
+     (SAI from the timing block), so the outputs stay precharged.
+   - The din registers were clocked on every edge. They now have their own
+     clock gate, opened by en, ready and we.
+   - Sense enable came two long delay stages after the wordline opened,
+     when the data lines had split by 560 to 630 mV at tt and 330 mV at ss,
+     and the wordline stayed open a short stage beyond it. Sense enable now
+     follows one long and one short stage after ca, and a read closes the
+     wordline with it. A write keeps its window, which now ends a long stage
+     after sense enable.
+
+   The active bench then gave 86.7 uA, 87.9 uA and 91.5 uA on the three
+   windows of section 2.5, with no read error and a smallest split of
+   287 mV, and the read bench at ss_1p08V_0C gave 3.28 ns of access (from
+   3.54 ns) with a smallest split of 198 mV (`signoff sim`, circuit of
+   1a111ee).
+
+2.5 The heaviest pattern depends on the clock gating
+   Once din is clocked on writes only, a din that toggles on every edge
+   costs almost nothing, because every write then stores the same word.
+   Every address bit can toggle on every edge only by alternating between
+   one address and its complement, so the read data cannot change either.
+   The heavier legal pattern for this circuit writes the inverse of the
+   word before on every write, which flips eight cells and eight din
+   registers on each write. The active bench runs both after the first
+   pattern, four cycles each, and prints idd_ua as the largest of the three
+   windows, so that the locked row holds the heaviest of them.
+
+2.6 Input hold shorter than the clock insertion
+   The datasheet gave 0.5 ns of hold, while the input registers take their
+   clock through the periphery clock gate and buffer, about 0.6 ns in the
+   slow Liberty at a 1.26 ns transition, so an input that changed 0.5 ns
+   after the edge could be taken from the next cycle. Delaying every input
+   would have cost setup and active current, so the stated hold is now
+   1.0 ns for every synchronous pin with clk rising within 1 ns (10 to
+   90 %), which also covers the or2 of the always-on clock gate. The
+   input_hold bench changes every input with a sharp edge exactly 1.0 ns
+   after such a clk edge at ss_1p08V_0C and measured 0.58 ns from clk to
+   the input register clocks and 0.41 ns to the always-on clock, with no
+   bit error and a smallest split of 183 mV (`signoff sim`, circuit of
+   1a111ee). With inputs that ramped over 1.25 ns instead, a hold of 0.5 ns
+   passed as well (a copy of the deck run with ngspice alone), because a
+   slow data edge gives the flip-flops a negative hold, so the bench keeps
+   the inputs sharp.
+
+2.7 Periphery rail droop
+   periph_switch.spice claimed that its two fingers keep the VDDP droop
+   under 50 mV. The read bench now prints the largest dip of VDDP through
+   its accesses, which is 153 mV at ss_1p08V_0C, 193 mV at tt_1p20V_27C,
+   238 mV at ff_1p32V_70C and 218 mV at fs_1p32V_70C (`signoff sim`,
+   circuit of 1a111ee), so the claim was untrue. At ss the largest dip
+   comes at the precharge after a write, a dip of about 100 mV comes when
+   the sense amplifiers fire, and VDDP recovers to within 10 mV in 2 to
+   5 ns (a copy of the deck run with ngspice alone). The dips are
+   sub-nanosecond current peaks that the 1.3 pF of decoupling carries, and
+   holding them under 50 mV would take about three times the decoupling.
+   Every macro bench runs with the real switch and capacitor, so the access
+   time and the read checks include the dips. The comment now gives the
+   measured figure, and the switch and capacitor are unchanged, which also
+   leaves the VDDP decay of the rail benches in retention as it was. The
+   two fingers leak 3.6 nA at ff, 1.32 V, 70 C against the 20 nA budget.
+
+2.8 Output latch fixes that stopped the runs
+   The crowbar of section 2.4 was first removed inside the output latch,
+   with NOR gates (nor2b set and reset, NOR latch) and then with or2 gates
+   held by an inverted sense enable. Both drew 87 uA on the first pattern
+   at tt, but the NOR form stopped the active bench at tt_1p20V_27C and the
+   read bench at ss_1p08V_0C with "timestep too small" at 41 ns, as iso
+   fell, and with the or2 form the operating point took 8 to 9 minutes at
+   tt and failed at ss in the input_hold bench (source stepping, 15 minute
+   limit). The isolation of section 2.4 leaves the output latch as it was.
+   With any of these changes the fill-in of Sparse 1.3 moved between
+   12,000 and 116,000 non-zeroes, and the operating point and the time
+   points slowed with it.
+
+2.9 Slow clock edge stopped the input_hold bench
+   With the 1 ns clk edge the input_hold bench stopped with "timestep too
+   small" at 20.7 ns, on the first edge, at ss_1p08V_0C. The bench now
+   limits the step to 0.1 ns, which took it through in 2,254 accepted time
+   points.
+
 3 Retention rail
 ================
 
