@@ -18,9 +18,9 @@ set clock_10_90  1.0e-9
 # ----------------------------------------------------------------------------
 # A program is a list of edges. Each edge holds the pin values that the
 # rising clock edge samples, and the inputs change half a period earlier.
-# A program started with a hold instead changes its inputs that long after
-# the clock edge before, both times taken at half VDD, with clock and input
-# transitions of the given length.
+# A program started with a clock transition and a hold instead changes its
+# inputs that long after the clock edge before, both times taken at half VDD.
+# The inputs keep their sharp edges, where the flip-flops need the most hold.
 # dout is the value that the data outputs hold: the last read, or 0 after
 # reset and from the edge that samples ret high on (iso clamps dout low, and
 # the data latches are cleared on the wake). Each read records it as the
@@ -31,7 +31,7 @@ proc program_start {{transition ""} {hold ""}} {
     global edge clock_edge input_edge input_after
     if {$transition eq ""} { set transition $edge }
     set clock_edge $transition
-    set input_edge $transition
+    set input_edge $edge
     set input_after $hold
     set program {}
     set hold_window {}
