@@ -72,6 +72,7 @@ if load > 0.5
   save v(vddp) v(state_margin)
 end
 tran 5n 50.2u 0 5n
+rusage all
 if length(time) < 100
   echo rail: ERROR transient did not run
   quit 1
