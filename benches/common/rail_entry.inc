@@ -1,0 +1,46 @@
+* ============================================================================
+* rail_entry.inc  Rail, host pins and clock of the rail entry benches
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+Vdd    vdd    0     {vdd}
+Vrail  vdd    vddr  0
+Iref   vddr   iref  {iref}
+Vref   vref_s 0     {vref}
+Rref   vref_s vref  1k
+
+* ----------------------------------------------------------------------------
+* Host pins, 500 Ohm source impedance
+* ----------------------------------------------------------------------------
+* 50 MHz with edges centred on 10 ns and every 20 ns after; the reset is released before the first edge, ret rises
+* 0.5 ns after the edge at 30 ns and is sampled at 50 ns (E), so drop rises
+* at 70 ns. The clock stops after the edge 49 cycles after E, the earliest
+* that the datasheet allows.
+Vclk   clk_s  0     pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n 52)
+Vrst   rst_s  0     pwl(0 0 5n 0 5.1n {vdd})
+Vret   ret_s  0     pwl(0 0 30.5n 0 30.6n {vdd})
+Rclk   clk_s  clk   500
+Rrst   rst_s  rst_n 500
+Rret   ret_s  ret   500
+
+* ----------------------------------------------------------------------------
+* Rail under test
+* ----------------------------------------------------------------------------
+Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
+
+* ----------------------------------------------------------------------------
+* Retention load
+* ----------------------------------------------------------------------------
+.include retention_load.inc
+
+* ----------------------------------------------------------------------------
+* Time points after the clock edges
+* ----------------------------------------------------------------------------
+* The flops regenerate within a nanosecond of each clock edge, and a run
+* stops when one does so inside a long time step. The pulse train puts four
+* breakpoints into that nanosecond after every edge, which keeps the steps
+* there near 30 ps. It adds no breakpoint once the clock has stopped.
+Vstep  step   0     pulse(0 1m 10.05n 0.3n 0.4n 0.3n 10n 104)
+Rstep  step   0     1k
