@@ -38,9 +38,14 @@ Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
 * ----------------------------------------------------------------------------
 * Time points after the clock edges
 * ----------------------------------------------------------------------------
-* The flops regenerate within a nanosecond of each clock edge, and a run
-* stops when one does so inside a long time step. The pulse train puts four
-* breakpoints into that nanosecond after every edge, which keeps the steps
-* there near 30 ps. It adds no breakpoint once the clock has stopped.
+* A run stops when a latch regenerates inside a long time step, because
+* ngspice restarts the failed step from the diverged iterate. The first
+* train puts four breakpoints into the nanosecond after every clock edge,
+* where the flops switch, and keeps the steps there near 30 ps. The second
+* puts a breakpoint every nanosecond from 60 ns after drop rises to the
+* entry time-out, where the comparator can decide, which keeps the steps
+* there under 0.4 ns. Neither adds a breakpoint once the clock has stopped.
 Vstep  step   0     pulse(0 1m 10.05n 0.3n 0.4n 0.3n 10n 104)
 Rstep  step   0     1k
+Vwin   win    0     pulse(0 1m 130n 1n 1n 1n 3n 214)
+Rwin   win    0     1k
