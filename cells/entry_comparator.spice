@@ -21,27 +21,34 @@ XMdp  done trip_n VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.6
 * The string is rppd, not rhigh: with rhigh here the retention runs at
 * typical stopped with "timestep too small" at the trip, where the foot opens
 * and the string current stops (design notes, section 4.7). Its current is
-* most of the entry discharge. XR1 and XR3 are trimmed so that the trip,
-* which comes a few nanoseconds after the crossing, lands on the level: the
-* 0.80 V tap trips 7 mV and the 0.60 V tap 11 mV above it when static.
-XR1  VDDA c5  VSS rppd w=0.5u l=39.2u  $ 20 kOhm, 9 % long
-XR2  c5   c6  VSS rppd w=0.5u l=36u  $ 18.3 kOhm unit
-XR3  c6   c8  VSS rppd w=0.5u l=34.6u  $ 4 % short
+* most of the entry discharge. XR1 and XR3 are trimmed, so that the trip,
+* which comes 12 to 18 ns after the crossing on the ramp, lands close to
+* the level: the static threshold lies 9 mV above it at 0.80 V and 1 mV
+* at 0.60 V.
+XR1  VDDA c5  VSS rppd w=0.5u l=37.8u   $ 5 % long
+XR2  c5   c6  VSS rppd w=0.5u l=36u     $ 18.3 kOhm unit
+XR3  c6   c8  VSS rppd w=0.5u l=38.9u   $ 8 % long
 XR4  c8   c2  VSS rppd w=0.5u l=36u  $ same unit
 XR5  c2   c1  VSS rppd w=0.5u l=36u  $ same unit
 XR6  c1   cb  VSS rppd w=0.5u l=36u  $ same unit
 XSd  cb   en  VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u  $ foot switch, 0.2 % of the string
 
 * tap select
-* Transmission gates, so that the input rests at VDDA with the string while
-* the comparator is off and divides with it from the moment the foot closes.
-* The input then comes down from above, in the state that the first stage
-* holds until the trip.
+* The gates open with the comparator and cin is held at VDD while it is off,
+* so the input comes down to the tap from above at enable, in the state that
+* the first stage holds until the trip. Held at VDDA instead, cin drew the
+* charge of the pair's gates from the rail as the string floated up after
+* the trip, 15 mV at ss.
 Xlinv lvl_n lvl   VDD VSS sg13g2_inv_1
-XSa  cin lvl_n c8 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.80 V tap, wide for the input capacitance at ss
-XSap cin lvl   c8 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same gate, PMOS side
-XSb  cin lvl   c6 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.60 V tap
-XSbp cin lvl_n c6 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same gate, PMOS side
+Xsela sela  lvl   en_n VDD VSS sg13g2_nor2_1
+Xselb selb  lvl_n en_n VDD VSS sg13g2_nor2_1
+Xsai  sela_n sela VDD VSS sg13g2_inv_1
+Xsbi  selb_n selb VDD VSS sg13g2_inv_1
+XSa  cin sela   c8  VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.80 V tap, wide for the input capacitance at ss
+XSap cin sela_n c8  VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same gate, PMOS side
+XSb  cin selb   c6  VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.60 V tap
+XSbp cin selb_n c6  VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same gate, PMOS side
+XSc  cin en     VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ input hold
 
 * bias, fed from en so that it dies with it
 XRb  en    nbias VSS rhigh w=0.5u l=120u  $ about 350 kOhm, 2 uA
@@ -99,13 +106,6 @@ Xsinv set  tz2   VDD VSS sg13g2_inv_1
 XRk  en_n  blank VSS rhigh w=0.5u l=68u  $ 200 kOhm
 XCk  blank VSS   cap_cmim w=11.5u l=11.5u  $ 0.2 pF
 XMtz tz    blank VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clamp, strong against the inverter
-
-* input lead
-* The pair loads the tap with about 0.12 pF, which delays it by several
-* nanoseconds on the entry ramp. A capacitor of the same size from VDDA makes
-* the tap track VDDA at the 0.80 V level and within a third of the delay at
-* 0.60 V.
-XCl  VDDA cin cap_cmim w=17.5u l=17.5u  $ 0.46 pF
 
 * trip latch, reset while drop is low
 * The capacitors give the latch nodes a charge that the time-step control
