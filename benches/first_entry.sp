@@ -43,10 +43,11 @@ Rload  vdda   0     1e12
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* The step limit and the spare breakpoint source of the rail bench; the
-* source limits no step (design notes, section 4.14).
-Vguard guard  0     pulse(0 1m {t0} 0.5n 0.5n 0 1n 1500)
-Rguard guard  0     1k
+* A breakpoint every nanosecond from 60 ns after entry to the entry time-out
+* keeps the time steps through the comparator's decision under 0.4 ns, as
+* in the rail benches.
+Vwin   win    0     pulse(0 1m {t0+60n} 1n 1n 1n 3n 214)
+Rwin   win    0     1k
 .save v(vdda) v(trip) v(iref)
 
 .csparam deep = {deep}

@@ -13,9 +13,10 @@ XR5  n2   n1  VSS rhigh w=0.5u l=564u  $ same unit
 XR6  n1   VSS VSS rhigh w=0.5u l=564u  $ same unit
 
 * speed-up capacitors, one per section
-* Each section takes a capacitor inverse to its resistance, so the taps follow
-* VDDA during the entry ramp. The bottom one is trimmed by the rhigh shunt
-* capacitance at the tap.
+* Top and bottom take capacitors near the inverse of their resistance, the
+* bottom one less the tap's shunt capacitance. The middle one is 23 % above,
+* which puts the 0.80 V tap within 1 % of VDDA on the ramp and the 0.60 V tap
+* 2.5 % behind it.
 XCt  VDDA t6  cap_cmim w=28u l=28u  $ 1.18 pF, top section
 XCm  t6   t8  cap_cmim w=44u l=44u  $ 2.9 pF, middle section
 XCb  t8   VSS cap_cmim w=21u l=21u  $ 0.66 pF, bottom section, trimmed

@@ -127,3 +127,36 @@ it took 20 s instead of 220 s at fs but 547 s at ss on a later netlist, and
 was not taken. The retention run at sf_1p08V_0C deep 0 still stopped at
 85.5 ns with the new options, and at 251.7 ns with the 1 pF capacitor at iref
 removed, so the new options are not a cure for every stop.
+
+5 Stop rate at the entry trip
+=============================
+
+The rail bench at tt_1p20V_27C with no load was run with 40 fixed-seed
+mismatch samples at each level, once on the first entry comparator and once
+on the current one (design notes, sections 3.15 to 3.17), with `signoff sim
+signoff/niptide.toml rail --corner tt_1p20V_27C --samples 40 --at deep=0,1
+--at load=0 -j 3`. The sample number is the seed, 1 to 40, in both runs.
+The first run is the circuit of b0539af in its own bench (drop held for
+660 ns from sources, 5 ns step limit), commit 8cfc786. The second is commit
+73f2b15, whose bench runs the synthesised sequencer and sets breakpoints
+through entry. CPU is ngspice's analysis time of one run that went through.
+The table below gives the count of runs that stopped with "timestep too
+small" and of runs that gave a wrong figure.
+
+=======  =====  =====================================  =================================  ===========  =============  ========
+Circuit  Level  Stopped                                Wrong figure                       CPU, s       Accepted       Rejected
+=======  =====  =====================================  =================================  ===========  =============  ========
+first    0.80   1 of 40, seed 5 at 0.2414 us (trip)    seed 32, latch at balance, 258 mV  4.9 to 6.3   10,119-10,121  10-14
+first    0.60   0 of 40                                none                               4.7 to 6.5   10,119-10,121  10-14
+current  0.80   2 of 40, seeds 26 and 29 at 0.229 us   none                               79.6 to 101  7,338-7,399    144-184
+                and 0.228 us (trip)
+current  0.60   0 of 40                                none                               73.8 to 96   7,423-7,497    160-216
+=======  =====  =====================================  =================================  ===========  =============  ========
+
+Every stop falls at the comparator's decision, where the trip latch sets and
+the comparator shuts. The current circuit moves the stops, it does not
+remove them: the count is within the spread of one rate of 2 to 3 % per run.
+It does remove the wrong figure of seed 32 (design notes, section 3.16). A
+run costs sixteen times the CPU of the first bench, because the sequencer
+adds about 700 transistors and the breakpoints add about 4,500 time points
+through entry.

@@ -121,9 +121,9 @@ its fix. Figures name the run that made them.
    (VDD - Vsg)/8 MOhm did not follow the load. The hand-off aid is now a
    replica of 32 pass devices carrying (VDD - Vsg) over an rhigh string, about
    10 kOhm at the gate, switched onto the gate while drop is high. The OTA
-   tail is no longer raised. From the trip to RETAIN the loop is the
-   retention loop, and while drop is high the gate is held and there is no
-   loop. At load 0 the five corners gave 4.5 to 32.3 mV (ff deep 0 worst), at
+   tail is no longer raised. The aid holds the gate until drop falls, after
+   the trip, so there is no loop while drop is high, and from the fall of
+   drop on the loop is the retention loop. At load 0 the five corners gave 4.5 to 32.3 mV (ff deep 0 worst), at
    load 1 the runs at ff, tt, ss and fs gave 9.2 to 17.1 mV (`signoff sim`,
    rail bench, before the shared retention load of section 4.12). The ff
    deep 0 case at load 0 still missed, so the replica current was cut by

@@ -8,10 +8,14 @@ set samples 40
 set jobs    2
 
 set benches {
-    rail {--samples 0 --at deep=0,1 --at load=0}
+    rail {--samples 0 --at deep=0,1 --at load=LOADS}
     loop {--samples 0 --at deep=0,1 --at load=0}
     hold {--samples SAMPLES}
 }
+
+# The hand-off current follows VDD while the load does not, so the fast
+# corners at low supply and hot also run the rail with the full array.
+set full_load {ff_1p08V_70C_typ ff_1p08V_70C_wcs fs_1p08V_70C_typ fs_1p08V_70C_wcs}
 
 # ----------------------------------------------------------------------------
 # Crossings from the configuration
@@ -74,7 +78,11 @@ foreach corner [read_corners $config] {
     puts "== [header $corner]"
 
     foreach {bench options} $benches {
-        set options [string map [list SAMPLES $samples] $options]
+        set loads 0
+        if {$name in $full_load} {
+            set loads 0,1
+        }
+        set options [string map [list SAMPLES $samples LOADS $loads] $options]
         set command [list signoff sim $config $bench -j $jobs --corner $name {*}$options \
                          --out $out/$name/$bench]
         puts $summary "\$ [join $command]"
