@@ -80,13 +80,14 @@ next read.
 Retention is requested on the edge E that samples ret high. Ready falls on
 E, and an access registered on E completes. On E+1 the sequencer latches
 deep into lvl, raises iso, opens the rail header and raises drop and settle.
-The sink discharges VDDA until the entry comparator trips at the level.
-While drop is high the pass gate is held by a replica of 32 pass devices
-carrying about 32 times the retention load, so the regulator takes over
-near its working point when drop falls. The latched trip turns off the sink
-and the comparator's own divider at once, so VDDA is not drained if the
-clock stops early. The trip is synchronised on
-VDDP and ends drop, N_ENTER = 32 cycles being only a time-out. Settle stays
+The sink and the comparator's own divider discharge VDDA until the entry
+comparator trips at the level. While drop is high the pass gate is held by
+a replica of 32 pass devices carrying about 32 times the retention load, so
+the regulator takes over near its working point when drop falls. The
+latched trip turns off the sink and the comparator's divider at once, so
+VDDA is not drained if the clock stops early. The trip is synchronised on
+VDDP through two flip-flops and ends drop on the third clock edge after it,
+40 to 60 ns later at 50 MHz. N_ENTER = 32 cycles is only a time-out. Settle stays
 high for 16 more cycles, then VDDP is switched off. The clock may stop 49
 cycles after E. While iso is high the periphery clock is gated, so the
 periphery rests precharged through entry and wake. In retention the clock

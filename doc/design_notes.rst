@@ -158,6 +158,146 @@ its fix. Figures name the run that made them.
    the gate was released while still displaced by the ramp. The hold lasts
    while drop is high.
 
+3.14 Rail error budget
+   The largest error from 1 us after entry is the sum of three parts. The
+   trip error is where VDDA stands when the comparator trips: the
+   comparator's offset and its divider's mismatch, both doubled at 0.80 V
+   and multiplied by 1.5 at 0.60 V (0.60 V over the 0.40 V tap), plus the
+   decision delay times the ramp, less the trim of the taps. The hand-off
+   error is what the rail does once drop falls and the pass gate is left at
+   the replica's working point. The OTA error is where the loop finally
+   puts VDDA, set by the OTA's offset and the regulator divider's mismatch,
+   also doubled at 0.80 V. The loop crosses over at 12 to 24 kHz, so it
+   does not pull a trip error back within the first microseconds, and the
+   first two parts add. The OTA error enters tens of microseconds later,
+   when the hand-off has decayed.
+
+   The random parts come from the kit's matching data. The lv MOS models
+   (sg13g2_moslv_mismatch.lib) give a threshold spread of 3.9 mV um for one
+   NMOS and 2.2 mV um for one PMOS, divided by the root of the gate area,
+   and a mobility spread of 0.5 % um and 0.33 % um. The r3_cmc resistors give
+   1.5 % for rppd and 5 % for rhigh at one square micron, and 10 nm of width
+   (resistors_mod_mismatch.lib). Each part was also measured over fixed
+   seeds at tt_1p20V_27C: the comparator's static threshold on a slow ramp
+   (comparator bench, 40 seeds), the settled VDDA at the operating point of
+   the loop bench (40 seeds), and the trip and settled errors of the rail
+   bench (40 seeds). The table below gives each part at three sigma, or as
+   its worst nominal value over tt, ss and ff, with no load.
+
+   ===============================================  ==========  ==========  ==========  ==========
+   Part                                             0.80 V      0.80 V      0.60 V      0.60 V
+                                                    first       now         first       now
+   ===============================================  ==========  ==========  ==========  ==========
+   comparator and its divider, from the kit         26 mV       7.5 mV      19 mV       4.8 mV
+   comparator and its divider, measured static      26.3 mV     7.0 mV      19.6 mV     5.3 mV
+   trip, measured on the ramp                       28.3 mV     7.1 mV      22.8 mV     4.5 mV
+   delay times ramp less trim, nominal worst        -22 mV      -13.5 mV    -13.5 mV    -19.0 mV
+   hand-off from the trip, nominal worst            +28 mV      +19.5 mV    +26 mV      +19.2 mV
+   OTA and regulator divider, measured              8.2 mV      8.2 mV      5.9 mV      5.9 mV
+   largest error, mean plus 3 sigma, tt             39.4 mV     19.0 mV     29.9 mV     12.5 mV
+   ===============================================  ==========  ==========  ==========  ==========
+
+   In the first comparator the offset came from a 4 um / 0.5 um NMOS pair
+   (3.9 mV at the input) and a 2 um / 0.5 um PMOS mirror, about 4.4 mV in
+   all. The current one has a 24 um / 1 um PMOS pair (0.64 mV) and a 4 um /
+   4 um NMOS mirror (1.4 mV, less than half of it referred to the input), and
+   the shorter rppd units of its divider spread 1.6 mV at the rail at
+   0.80 V. The delay, 12 to 18 ns, at about 1.6 mV/ns at 0.80 V, is a
+   systematic part. The trim of the top and middle units takes out most of
+   it (section 3.15), and what stays is its change with the corner, 7 mV.
+   The hand-off part is measured from VDDA at the trip to the largest
+   excursion after 1 us. It rises at tt and ff, where the replica carries
+   more than the load, and it sags at ss deep 0, where VDDA stays 17 mV low
+   at 1 us. The OTA error is unchanged, because the OTA is. The last row is
+   the first ten seeds of the rail bench, which the row
+   rail_settling_mismatch judges.
+
+3.15 Entry comparator decided late on the ramp
+   The first comparator (NMOS pair 4 um / 0.5 um, PMOS mirror, inverter into
+   the trip latch) had 8.75 mV of threshold spread at the rail at 0.80 V and
+   6.54 mV at 0.60 V (one sigma, 40 seeds, comparator bench at tt_1p20V_27C,
+   rail falling at 10 mV/us). Its static threshold lay 15 mV above the level
+   and its decision 18 mV below, so the two cancelled at typical and not at
+   ss (trip 22 mV low). The rework went through the following forms, each
+   run with `signoff sim` of the rail bench at tt, ss and ff, no load.
+
+   ==========================================  ===============================================
+   Form                                        Result
+   ==========================================  ===============================================
+   NMOS pair 24 um / 2 um, PMOS mirror         spread 2.5 mV, trip 78 mV late: the pair's 0.4
+                                               pF delayed the tap by 22 ns
+   cross-coupled load, 1.25 times the diode    the idle side rested at VDD and took 40 ns to
+                                               come back, trip 53 mV late
+   second stage copying the mirror (balance)   static error under 1.5 mV at every corner, trip
+                                               41 to 59 mV late, stops at ss
+   tail raised to 32 uA                        tail node under 0.1 V at 0.40 V inputs, gain 21
+   PMOS pair, NMOS mirror                      spread 2.06 mV, trip 50 to 71 mV late
+   660 kOhm string with section capacitors     tap 100 mV high after enable, relaxing over
+                                               300 ns
+   inverter with resistive feedback at cout    trip 18 to 30 mV late, spread of the delay
+                                               6 mV over the corners
+   lead capacitors from VDDA to the taps       trip within 13 mV, but the foot's opening
+                                               coupled 8 mV into the rail
+   ==========================================  ===============================================
+
+   The kept form is the PMOS pair into a current comparator. cout is held at
+   the threshold of an inverter with 75 kOhm of feedback, so it moves a few
+   millivolts through the decision and the pair's current difference turns
+   into 75 mV a microamp, within the swing for the whole tail. Two copies of
+   the inverter add gain and cross the same threshold at zero difference. The
+   remaining delay, 12 to 18 ns from the tap lag and the mirror pole, scales
+   with the ramp and varies by 7 mV over the corners, and the string's top
+   and middle units are trimmed so that the trip lands near the level. The
+   taps are connected through transmission gates that open with the
+   comparator, and cin is held at VDD while it is off, so the comparator
+   starts from above and the charge of the pair's gates is taken from VDD, not
+   from the rail. Blanking is an NMOS clamp on tz whose gate decays from VDD
+   over 40 ns, with no logic edge at its end.
+
+3.16 Trip latch held at its balance point at typical
+   In the 40-seed stop-rate run of the first comparator (CPU budget, section
+   5), seed
+   32 at deep 0 tripped at 0.816 V and then left the trip latch at balance
+   (trip and trip_n both at 0.60 V) with the sink half on, so VDDA fell to
+   0.536 V and the error was 257.9 mV. The enable was taken from trip
+   itself: as trip passed the latch's balance point the comparator and its
+   bias shut, set fell with them, and the latch had nothing left to push it
+   either way. The enable now falls only once trip_n is below about 0.4 V,
+   read by an inverter with a strong NMOS and a weak PMOS, so set stays until
+   the latch has resolved.
+
+3.17 Rail bench on the sequencer's own entry
+   The rail bench held drop for 660 ns and raised psw_n at 1 us, while the
+   sequencer ends drop on the third clock edge after the trip. The bench now
+   drives the synthesised sequencer netlist at 50 MHz through 500 Ohm, with
+   the reset released before the first edge and ret raised 0.5 ns after the
+   edge at 30 ns, and feeds the trip back, so drop, lvl, hdr_n and psw_n come
+   from the sequencer. The clock stops after the edge 49 cycles after the
+   edge that samples ret, as the datasheet allows, and the bench fails if
+   RETAIN came later. The entry counter runs on VDDP, so the periphery switch
+   is now in the shared retention load at both loads. The time-out case is
+   the bench rail_timeout, with the sequencer's trip input held low.
+
+   The sequencer's flops and the comparator regenerate inside one long time
+   step unless the step is held short there (section 4.4), and the first
+   runs stopped at clock edges and at the trip. Two pulse trains on a spare
+   node set breakpoints: four in the nanosecond after every clock edge, and
+   one a nanosecond from 60 ns after drop to the entry time-out. After the
+   clock stops nothing switches and the steps grow to the 50 ns limit. The
+   spare pulse source of section 4.14, which limited no step, is gone from the
+   rail and first-entry benches. With the old 5 ns limit and no trains, the
+   new rail bench at tt deep 0 stopped at the clock edges at 230 ns and
+   490 ns.
+
+3.18 Hand-off current from vref over rhigh
+   The replica current was set from vref over rhigh by a small loop while
+   drop is high, so that it follows the divider's resistor and not VDD. At
+   no load it gave 12.9, 36.4 and 16.7 mV at tt, ss and ff with deep 0,
+   against 11.0, 29.0 and 10.4 mV with (VDD - Vsg) over rhigh (`signoff sim`,
+   rail bench, before the taps were trimmed). The loop starts from zero at
+   the rise of drop and took most of the ramp to bring its node up, so the
+   gate was not held early in the ramp. It was not kept.
+
 4 Simulation
 ============
 
@@ -365,8 +505,8 @@ its fix. Figures name the run that made them.
    case is not cured. By analysis, not by a run, a 1 ns limit would not
    cure it either: gear damps the latch's unstable mode whenever the step
    is more than a few of its regeneration times, tens of picoseconds. The
-   pulse line stays in the rail benches, with a comment
-   that says what it does, until the rail runs are repeated without it.
+   pulse line has since been taken out of the rail benches, which now set
+   breakpoints through entry instead (section 3.17).
    The read, wake, pattern and active benches run at a 1 ns step limit;
    retention and standby at 5 ns.
 
