@@ -256,8 +256,7 @@ its fix. Figures name the run that made them.
 
 3.16 Trip latch held at its balance point at typical
    In the 40-seed stop-rate run of the first comparator (CPU budget, section
-   5), seed
-   32 at deep 0 tripped at 0.816 V and then left the trip latch at balance
+   5), seed 32 at deep 0 tripped at 0.816 V and then left the trip latch at balance
    (trip and trip_n both at 0.60 V) with the sink half on, so VDDA fell to
    0.536 V and the error was 257.9 mV. The enable was taken from trip
    itself: as trip passed the latch's balance point the comparator and its
