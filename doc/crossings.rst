@@ -70,6 +70,14 @@ step (its zero pulse width holds it high after entry), so the case was only
 moved by the extra breakpoint at entry and is not cured (design notes,
 section 4.14).
 
+These rail figures are from the first entry comparator and the first rail
+bench. The crossings were not rerun on the comparator and the
+sequencer-driven bench of commit 73f2b15. The configuration now also holds
+ff and fs at 1.08 V and 70 C with typical and wcs passives, where the
+replica current is lowest against a load that does not fall with VDD, and
+`make crossings` runs the rail there with the array as well as without.
+Those cases have not been run yet and stand in the pending list.
+
 3 Regulator loop
 ================
 

@@ -297,6 +297,65 @@ its fix. Figures name the run that made them.
    the rise of drop and took most of the ramp to bring its node up, so the
    gate was not held early in the ramp. It was not kept.
 
+3.19 Rail on the sequencer's entry, at every corner
+   The rail bench of section 3.17 on commit 73f2b15, run with `signoff sim
+   signoff/niptide.toml rail --corner NAME --samples 0` at each corner, both
+   levels and both loads, gives the errors below. The pass gate is released
+   on the third clock edge after the trip in every run, 40 to 60 ns after it.
+
+   ============  =============  =============  =============  =============
+   Corner        0.80 V, none   0.60 V, none   0.80 V, array  0.60 V, array
+   ============  =============  =============  =============  =============
+   tt_1p20V_27C  10.4 mV        8.2 mV         6.2 mV         9.9 mV
+   ss_1p08V_0C   17.1 mV        6.2 mV         11.4 mV        7.8 mV
+   ff_1p32V_70C  9.4 mV         9.4 mV         14.5 mV        24.7 mV
+   sf_1p08V_0C   4.3 mV         7.2 mV         1.6 mV         8.4 mV
+   fs_1p32V_70C  11.0 mV        9.8 mV         no figure      no figure
+   ============  =============  =============  =============  =============
+
+   At fs with the array the operating point failed at both levels: source
+   stepping diverged and the rhigh resistors of the comparator's blanking
+   and feedback and of the regulator divider reported internal nodes beyond
+   vmax. The old bench, without the sequencer and with the first comparator,
+   found that operating point. Neither the cure nor the culprit is known yet;
+   the comparator's two rhigh resistors are the next candidates, since an
+   rhigh string in the comparator once stopped the retention runs (section
+   4.7). The row stays open in the pending list.
+
+   The release on the third edge meets 30 mV wherever a figure came, so the
+   sequencer is unchanged. With the sequencer blind to the trip (bench
+   rail_timeout), so that drop ends at the time-out, the no-load runs gave
+   11.2, 17.1 and 16.0 mV at 0.80 V and 8.2, 8.5 and 7.2 mV at 0.60 V at tt,
+   ss and ff (row rail_settling_timeout).
+
+   The loop bench, which the comparator does not enter, gives 64.1 to 79.8
+   degrees of phase margin over the five corners, both levels and both
+   loads, against 63.5 to 79.7 before; at tt with no load it is 74.7 and
+   64.5 degrees against 74.7 and 64.7. The comparator draws tens of
+   microamps from VDD while drop is high, for its 16 uA tail and three
+   inverters resting at their threshold, and leakage only otherwise. The
+   standby bench at ff_1p32V_70C gives 0.436 uA of deep-retention current
+   (997 s of CPU), against 0.430 uA in the CI run of f0ccbf2, and the wake
+   bench at tt_1p20V_27C gives 81.9 ns from the wake to the first correct
+   read with no bit error (517 s of CPU), as before. With the swapped-taps
+   fault applied to a copy, rail_level goes to -199.2 and +199.9 mV at tt,
+   against +0.4 and +0.5 mV without it.
+
+   With ten seeds at tt_1p20V_27C, ss_1p08V_0C and ff_1p32V_70C and no load,
+   the largest error from 1 us, mean plus three sigma, is 19.0, 23.7 and
+   17.6 mV at 0.80 V and 12.5, 10.4 and 13.4 mV at 0.60 V, and no sample
+   stopped (row rail_settling_mismatch, `signoff sim ... --samples 10`). Over
+   the 40 seeds of the stop-rate run at tt it is 17.2 and 13.6 mV. The
+   mismatch case with the array (ten seeds, tt, 0.80 V) was not rerun on this
+   comparator: at about 9.5 minutes of CPU a run it was not run.
+
+   With a 5 ns step limit in place of 50 ns, the run at tt, 0.80 V, no load
+   gives the same figures to 1 uV (10.3928 against 10.3936 mV), at 151.8 s
+   of CPU and 16,192 time points against 85.6 s and 7,330. A run with the
+   array takes 9.0 to 12.8 minutes of CPU with about 7,400 time points, where
+   the first bench took about 12 minutes with 10,120, and one with no load
+   64 to 101 s, where it took 5 to 6 s.
+
 4 Simulation
 ============
 
