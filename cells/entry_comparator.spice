@@ -80,12 +80,13 @@ XMco cout  en_n  VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * entry ramp. Two copies of the inverter add gain. All three rest at the same
 * threshold, so the chain crosses it with the current difference at zero,
 * whatever the corner. They draw current at rest and are switched off with
-* the comparator.
+* the comparator. The feedback and the blanking resistor are rppd: in rhigh
+* they let the operating point at fs with the array diverge.
 XMan tia   cout  ns1   VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ inverter, long for its rest current
 XMap tia   cout  ps1   VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same inverter
 XMas ns1   en    VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ supply switch
 XMaq ps1   en_n  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ supply switch
-XRf  tia   cout  VSS   rhigh w=0.5u l=25u  $ about 75 kOhm feedback
+XRf  tia   cout  VSS   rppd w=0.5u l=147u  $ about 75 kOhm feedback
 XMcn tz    tia   ns2   VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ copy of the first inverter
 XMcr tz    tia   ps2   VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same
 XMcs ns2   en    VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ supply switch
@@ -103,7 +104,7 @@ Xsinv set  tz2   VDD VSS sg13g2_inv_1
 * clamp fades out with its gate, with no logic edge at the end of the
 * blanking: an inverter on the slow node once carried the latch over within
 * one long time step in ngspice.
-XRk  en_n  blank VSS rhigh w=0.5u l=68u  $ 200 kOhm
+XRk  en_n  blank VSS rppd w=0.5u l=394u  $ 200 kOhm
 XCk  blank VSS   cap_cmim w=11.5u l=11.5u  $ 0.2 pF
 XMtz tz    blank VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clamp, strong against the inverter
 
