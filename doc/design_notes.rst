@@ -317,10 +317,13 @@ its fix. Figures name the run that made them.
    stepping diverged and the rhigh resistors of the comparator's blanking
    and feedback and of the regulator divider reported internal nodes beyond
    vmax. The old bench, without the sequencer and with the first comparator,
-   found that operating point. Neither the cure nor the culprit is known yet;
-   the comparator's two rhigh resistors are the next candidates, since an
-   rhigh string in the comparator once stopped the retention runs (section
-   4.7). The row stays open in the pending list.
+   found that operating point. With those two comparator resistors in rppd
+   (commit a12d9b1) source stepping completes there at deep 0, but the run
+   then passed the bench's 20 minute limit, and at deep 1 source stepping had
+   not finished within it.
+   The same change moves tt with no load from 10.4 and 8.2 mV to 10.2 and
+   8.2 mV; every other figure in this note is from 73f2b15 and was not
+   repeated.
 
    The release on the third edge meets 30 mV wherever a figure came, so the
    sequencer is unchanged. With the sequencer blind to the trip (bench
