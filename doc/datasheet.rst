@@ -58,9 +58,9 @@ input register clocks and 0.41 ns to the always-on clock (`signoff sim`,
 input_hold bench, circuit of commit 1a111ee). The setup covers the din clock
 gate as well, whose and3 and latch setup take at most 0.8 ns in the slow
 Liberty. The setup was read from the Liberty file, not simulated at the
-macro pins. The wake bench still drops ret 0.5 ns after a clk edge of
-0.1 ns, inside the 1.0 ns hold, where the or2 takes under 0.2 ns, and its
-wake time includes the wait for the next edge.
+macro pins. The wake bench drops ret 1.0 ns after a clk edge, the latest
+change that the hold allows, so its wake time includes the wait for the
+next edge.
 
 =====================================================  ===========
 Rule                                                   Value

@@ -291,8 +291,8 @@ require_full_swing retention
 write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" 1
 
 # wake: every read, before entry and after wake, is the inverse of what dout
-# held before it (iso clamps dout low in retention). ret falls 0.5 ns after
-# an edge, the latest change that the hold rule allows. From the wake edge W
+# held before it (iso clamps dout low in retention). ret falls the stated
+# hold after an edge, the latest change that the hold rule allows. From the wake edge W
 # the host holds a read of word 5 (0xFF) until ready; the macro first serves
 # it on W+3, and then reads 0x00 and 0xFF, so a read served early, or a stale
 # dout, shows as a bit error.
@@ -306,7 +306,7 @@ edge en 0 ret 1
 idle 49
 clock_stop 500e-9
 edge en 0 ret 1
-set wake_request [expr {$clock_time - $period + 0.5e-9}]
+set wake_request [expr {$clock_time - $period + $input_hold}]
 edge en 1 we 0 addr 5 ret 0 ret_delay $wake_request
 edge en 1 we 0 addr 5
 edge en 1 we 0 addr 5
