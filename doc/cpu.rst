@@ -48,6 +48,25 @@ retention clock                   0.05 ns       resolves the crowbar current of 
 loop, hold                        none          operating point, AC and DC sweeps
 ================================  ============  =============================================
 
+The whole-macro stimulus files also hold a source on a spare node whose
+corners are breakpoints, in the trains of the following table (design
+notes, section 4.22). They keep the step short where latches regenerate,
+and each breakpoint costs about four time points.
+
+==========================  =============================================
+Benches                     Breakpoint trains
+==========================  =============================================
+read, pattern, active,      four in the nanosecond after every rising
+input_hold                  clock edge, and one every 25 ps from 1.0 to
+                            3.0 ns after the edge of every read
+wake                        the same, and every nanosecond through entry,
+                            and every 25 ps after the wake edge and the two
+                            edges after it
+retention                   the clock-edge, entry and wake trains, with no
+                            read windows
+standby                     the clock-edge and entry trains
+==========================  =============================================
+
 2 Comparison at typical
 =======================
 

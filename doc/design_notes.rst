@@ -774,6 +774,61 @@ its fix. Figures name the run that made them.
    not hidden, and the option is left at 1e11 until every row can be
    rerun with 1e12.
 
+4.22 Breakpoints where latches regenerate
+   The merged tree of the new entry comparator and the periphery repairs
+   stopped in whole-macro runs where the rail bench, which steps its entry
+   through breakpoint trains (section 3.17), ran through: the wake bench at
+   tt_1p20V_27C stopped at 0.1417 us as the sense amplifiers fired in its
+   second read, retention at ss and sf stopped at the entry trip (0.22 to
+   0.47 us), and retention at tt deep 0 at the wake (3.10 us), in a
+   `signoff sim` of the five corners. In the wake stop the isolation
+   gates' edge (SAI, an inv_4 on 16 gates) rose in 47 ps together with
+   sense enable while the step was 45 ps. The same deck cut to 0.16 us ran
+   through with a 20 ps step limit (376 s of CPU against 78 s to the stop),
+   with trtol = 1 (162 s) and with the trapezoidal rule (76 s). The pattern
+   deck at tt cut to 0.30 us, with mismatch seeds 11 to 25 as in section
+   4.20, stopped at one of 15 seeds (seed 14, 0.2217 us, second read, 178
+   to 191 s a run). Under the trapezoidal rule seeds 14 and 21 stopped
+   (0.2017 and 0.0921 us), so it was dropped again (section 4.9). With a
+   breakpoint every 20 ps from 0.8 to 3.0 ns after every clock edge, seeds
+   11 to 15 ran through, seed 14 included, at 484 to 492 s a run.
+
+   The stimulus generator now adds a source on a spare node whose corners
+   are breakpoints, in four trains that each bench takes as it needs:
+   after every rising clock edge, through the sense window of every read,
+   through the wake edge and the two after it, and every nanosecond
+   through entry. Each breakpoint costs about four time points, so the
+   retention bench leaves out the read windows and keeps the stops in the
+   read-back on the pending list. The table below gives the runs that
+   stopped on the merged tree with the trains added (`signoff sim`, one
+   run a case; retention at tt deep 0 and sf deep 1 with the entry and wake
+   trains only, before the clock-edge train was added to that bench).
+
+   ==============================  ========================  ===========================  ======
+   Run                             Without trains            With trains                  CPU, s
+   ==============================  ========================  ===========================  ======
+   wake, tt                        stop at 0.1417 us         81.084 ns, 0 errors          669
+   retention, ss, deep 0           stop at 0.2659 us         0 errors                     947
+   retention, tt, deep 0           stop at 3.1014 us         0 errors                     873
+   retention, sf, deep 1           stop at 0.4248 us         0 errors                     872
+   standby, ss                     stop at 31.086 us         0.0847 uA                    430
+   pattern, tt, samples 1 to 10    (4 of 10 stopped on the   0 errors in every sample     396 to
+                                   tree of 42620dd)                                       433
+   read, five corners              no figure at sf           1.522 to 3.157 ns            138 to
+                                                                                          160
+   ==============================  ========================  ===========================  ======
+
+   The trains cost time: the pattern run at tt takes 393 s with them and
+   271 s with the clock-edge train alone.
+
+4.23 Stimulus times rounded to five digits
+   The generator wrote the corners of every pin source with five
+   significant digits, so beyond 10 us the 100 ps clock edge rounded to
+   nothing: the standby bench's last clock edge, at 31.08 us, was a step
+   of zero rise time, and the run stopped there at ss_1p08V_0C
+   (31.086 us). Inputs of the input_hold bench moved by up to 5 ps. Times
+   are now written with nine digits.
+
 5 Sequencer
 ===========
 
@@ -808,5 +863,6 @@ its fix. Figures name the run that made them.
    loop. It costs about 7.5 nA of standby current at ff (0.428 to 0.436 uA)
    and 1.7 uA of active current at tt (97.8 to 99.5 uA against 100 uA),
    because the or2 charges the flop clock pins from VDD, and it adds one or2
-   delay (at most 0.18 ns in the slow Liberty) to the hold time of ret and
-   deep.
+   delay to the hold time of ret and deep: 0.18 ns at a sharp clk edge and
+   0.42 ns at a 1.26 ns transition in the slow Liberty. The datasheet's
+   hold of 1.0 ns covers it (section 2.6).

@@ -122,12 +122,12 @@ figure that cover it.
    * - LR2
      - high
      - Rail error 11 to 122 mV: the Miller capacitor dragged the pass gate with the ramp against a 450 kOhm replica whose current followed neither divider nor array.
-     - Fixed: a replica of 32 pass devices (2 um long) with (VDD - Vsg) over an rhigh string, switched onto the gate through a long transmission gate while drop is high, about 10 kOhm at the gate; the string is tapped by lvl.
+     - Fixed in part: a replica of 32 pass devices (2 um long) with (VDD - Vsg) over an rhigh string, switched onto the gate through a long transmission gate while drop is high, about 10 kOhm at the gate; the string is tapped by lvl. Its working point follows VDD, not the resistor corner or the load, which CR3 (section 4) checks at the low supply with the array.
      - rail bench, every corner, both levels and loads, to 50 us with the macro's periphery: 4.8 to 28.9 mV against 30 mV (worst ff_1p32V_70C deep 0 load 0)
    * - LR3
      - medium
      - The loop in settle, with the tail raised, had 43 degrees at ss deep 1 load 0, and the loop stays there if clk stops in entry.
-     - Fixed by removing the raised tail: from the trip to RETAIN the loop is the retention loop, and while drop is high the gate is held by the replica and there is no loop, so rail_phase_margin covers every state in which the loop can rest.
+     - Fixed by removing the raised tail. The hand-off aid holds the gate through the replica until drop falls, after the trip, so there is no loop while drop is high, and from the fall of drop on the loop is the retention loop; rail_phase_margin therefore covers every state in which the loop can rest.
      - loop bench, every corner, both levels and loads: 63.5 to 79.7 degrees, crossover 11.6 to 24.2 kHz
    * - LR4
      - medium

@@ -167,18 +167,79 @@ proc pwl_points {pin invert_by_deep} {
     return $points
 }
 
-proc write_stimulus {path title {invert_by_deep 0}} {
+# Returns the times of the breakpoint train. Each kind is listed in trains:
+#   edges  four in the nanosecond after every rising clock edge, where the
+#          flops switch
+#   reads  one every 25 ps from 1.0 to 3.0 ns after the edge of a read,
+#          where the sense amplifiers fire
+#   wake   the same after the wake edge and the two edges after it, where
+#          VDDA and VDDP come up and the periphery latches resolve
+#   entry  one every nanosecond from 80 ns to 600 ns after the edge that
+#          samples ret, where the entry comparator decides
+# Each breakpoint costs about four time points, because ngspice restarts
+# with a short step after it.
+proc breakpoint_times {trains} {
+    global program
+    set times {}
+    set entry_at {}
+    set ret_before 0
+    set after_wake 0
+    foreach entry $program {
+        set rise [dict get $entry time]
+        if {"edges" in $trains} {
+            for {set k 1} {$k <= 4} {incr k} {
+                lappend times [expr {$rise + $k * 0.25e-9}]
+            }
+        }
+        if {$ret_before && ![dict get $entry ret]} { set after_wake 3 }
+        set reading [expr {[dict get $entry en] && ![dict get $entry we] && ![dict get $entry ret]}]
+        set sensing [expr {($reading && "reads" in $trains) || ($after_wake > 0 && "wake" in $trains)}]
+        if {$after_wake > 0} { incr after_wake -1 }
+        if {$sensing} {
+            for {set k 0} {$k <= 80} {incr k} {
+                lappend times [expr {$rise + 1.0e-9 + $k * 25e-12}]
+            }
+        }
+        if {[dict get $entry ret] && !$ret_before && $entry_at eq ""} {
+            set entry_at $rise
+        }
+        set ret_before [dict get $entry ret]
+    }
+    if {$entry_at ne "" && "entry" in $trains} {
+        for {set k 80} {$k <= 600} {incr k} {
+            lappend times [expr {$entry_at + $k * 1e-9}]
+        }
+    }
+    return [lsort -real -unique $times]
+}
+
+proc write_stimulus {path title trains {invert_by_deep 0}} {
     global sources reads program clock_time hold_window period marks
     set out [open_generated $path $title]
     puts $out "* pin drivers, 500 Ohm source impedance"
     foreach pin $sources {
         puts $out "V$pin ${pin}_drive 0 pwl("
         foreach {time level} [pwl_points $pin $invert_by_deep] {
-            puts $out "+ [format "%.5g" $time] $level"
+            puts $out "+ [format "%.9g" $time] $level"
         }
         puts $out "+ )"
         puts $out "R$pin ${pin}_drive $pin 500"
     }
+    puts $out ""
+
+    # A run stops when a latch regenerates inside a long time step, because
+    # ngspice restarts the failed step from the diverged iterate (design
+    # notes, section 4.4). Each corner of this source is a breakpoint.
+    puts $out "* time points where latches regenerate"
+    puts $out "Vstep step 0 pwl("
+    puts $out "+ 0 0"
+    set level 0
+    foreach time [breakpoint_times $trains] {
+        set level [expr {$level ? 0 : 1}]
+        puts $out "+ [format %.9g $time] [expr {$level ? "1m" : "0"}]"
+    }
+    puts $out "+ )"
+    puts $out "Rstep step 0 1k"
     puts $out ""
     puts $out ".control"
     set last [dict get [lindex $program end] time]
@@ -226,7 +287,7 @@ read_word 30
 read_word 31
 idle 1
 require_full_swing read
-write_stimulus $outdir/read.inc "Read access stimulus"
+write_stimulus $outdir/read.inc "Read access stimulus" {edges reads}
 
 # pattern: both mux sides, both polarities, far and near rows
 program_start
@@ -248,7 +309,7 @@ write_word 31 0xA5
 read_word 0
 read_word 31
 idle 1
-write_stimulus $outdir/pattern.inc "Write and read pattern stimulus"
+write_stimulus $outdir/pattern.inc "Write and read pattern stimulus" {edges reads}
 
 # retention: physical checkerboard, held with the clock stopped, read back;
 # the bench inverts din when deep is 1. The array starts with the
@@ -288,7 +349,7 @@ for {set row 0} {$row < 16} {incr row} {
 }
 idle 1
 require_full_swing retention
-write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" 1
+write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" {edges entry wake} 1
 
 # wake: every read, before entry and after wake, is the inverse of what dout
 # held before it (iso clamps dout low in retention). ret falls the stated
@@ -314,7 +375,7 @@ read_word 5
 read_word 6
 read_word 5
 require_full_swing wake
-write_stimulus $outdir/wake.inc "Wake stimulus"
+write_stimulus $outdir/wake.inc "Wake stimulus" {edges reads wake entry}
 set out [open $outdir/wake.inc a]
 puts $out ".control"
 puts $out "let twake = [format %.5g $wake_request]"
@@ -328,7 +389,7 @@ edge en 0 ret 1
 idle 49
 clock_stop 30e-6
 edge en 0 ret 1
-write_stimulus $outdir/standby.inc "Deep retention standby stimulus"
+write_stimulus $outdir/standby.inc "Deep retention standby stimulus" {edges entry}
 
 # active: alternating write and read at 50 MHz, in three windows of four
 # cycles. In the first the read repeats the address just written and din
@@ -363,7 +424,7 @@ for {set i 0} {$i < 2} {incr i} {
     read_word $read_addr din $data
     write_word $toggle_addr $data
 }
-write_stimulus $outdir/active.inc "Active current stimulus"
+write_stimulus $outdir/active.inc "Active current stimulus" {edges reads}
 
 # input_hold: every input changes exactly the datasheet's hold after the
 # clock edge, with a slow clock edge. Each access and the idle edge after
@@ -381,7 +442,7 @@ read_word 30 din 0xFF
 read_word 1 din 0x00
 edge en 0 we 0 addr 30 din 0xFF
 require_full_swing input_hold
-write_stimulus $outdir/input_hold.inc "Input hold stimulus, slow clock edge"
+write_stimulus $outdir/input_hold.inc "Input hold stimulus, slow clock edge" {edges reads}
 
 # ----------------------------------------------------------------------------
 # Power-up state of the array
