@@ -811,7 +811,7 @@ its fix. Figures name the run that made them.
    retention, ss, deep 0           stop at 0.2659 us         0 errors                     947
    retention, tt, deep 0           stop at 3.1014 us         0 errors                     873
    retention, sf, deep 1           stop at 0.4248 us         0 errors                     872
-   standby, ss                     stop at 31.086 us         0.0847 uA                    430
+   standby, ss                     stop at 0.4535 us         0.0847 uA                    430
    pattern, tt, samples 1 to 10    (4 of 10 stopped on the   0 errors in every sample     396 to
                                    tree of 42620dd)                                       433
    read, five corners              no figure at sf           1.522 to 3.157 ns            138 to
