@@ -23,8 +23,7 @@ Xtrip  trip_y trip vdd 0 sg13g2_inv_1
 .csparam deep   = {deep}
 .csparam load   = {load}
 .csparam vsup   = {vdd}
-.csparam tclock = 1040n
-.csparam tmax   = 50n
+.csparam tmax   = 200n
 
 .include common/rail_measure.inc
 

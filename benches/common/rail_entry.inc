@@ -14,10 +14,10 @@ Rref   vref_s vref  1k
 * ----------------------------------------------------------------------------
 * Host pins, 500 Ohm source impedance
 * ----------------------------------------------------------------------------
-* 50 MHz with edges centred on 10 ns and every 20 ns after; the reset is released before the first edge, ret rises
-* 0.5 ns after the edge at 30 ns and is sampled at 50 ns (E), so drop rises
-* at 70 ns. The clock stops after the edge 49 cycles after E, the earliest
-* that the datasheet allows.
+* 50 MHz with edges centred on 10 ns and every 20 ns after. The reset is
+* released before the first edge, ret rises 0.5 ns after the edge at 30 ns
+* and is sampled at 50 ns (E), so drop rises at 70 ns. The measure stops the
+* clock one cycle after psw_n rises (rail_measure.inc).
 Vclk   clk_s  0     pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n 52)
 Vrst   rst_s  0     pwl(0 0 5n 0 5.1n {vdd})
 Vret   ret_s  0     pwl(0 0 30.5n 0 30.6n {vdd})
@@ -33,19 +33,20 @@ Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
 * ----------------------------------------------------------------------------
 * Retention load
 * ----------------------------------------------------------------------------
+.param hold_pull = 1e-7
 .include retention_load.inc
 
 * ----------------------------------------------------------------------------
-* Time points after the clock edges
+* Time points after the clock edges and through the decision
 * ----------------------------------------------------------------------------
 * A run stops when a latch regenerates inside a long time step, because
-* ngspice restarts the failed step from the diverged iterate. The first
-* train puts four breakpoints into the nanosecond after every clock edge,
-* where the flops switch, and keeps the steps there near 30 ps. The second
-* puts a breakpoint every nanosecond from 60 ns after drop rises to the
-* entry time-out, where the comparator can decide, which keeps the steps
-* there under 0.4 ns. Neither adds a breakpoint once the clock has stopped.
+* ngspice restarts the failed step from the diverged iterate. The edge train
+* puts four breakpoints into the nanosecond after every clock edge, where the
+* flops switch, and keeps the steps there near 30 ps. The window train puts
+* a breakpoint every nanosecond while the comparator can decide. The measure
+* cuts both as the entry runs. The window source starts as a copy of the
+* clock, so that it adds no breakpoint of its own until then.
 Vstep  step   0     pulse(0 1m 10.05n 0.3n 0.4n 0.3n 10n 104)
 Rstep  step   0     1k
-Vwin   win    0     pulse(0 1m 130n 1n 1n 1n 3n 214)
+Vwin   win    0     pulse(0 1m 9.95n 100p 100p 9.9n 20n 52)
 Rwin   win    0     1k

@@ -9,10 +9,55 @@ set num_threads=1
 if load > 0.5
   save v(vddp) v(state_margin)
 end
-tran 5n 50.3u 0 $&tmax
+* entry in stages
+* The transient stops at three events to move the breakpoint trains. The
+* window train starts once VDDA is 100 mV above the level, well before the
+* comparator's 12 to 18 ns decision, and ends 10 ns after the trip. One
+* cycle after psw_n rises the clock and the edge train end, because in
+* RETAIN the always-on clock gate already holds the sequencer's clock. Past
+* that point nothing switches, and tmax sets the step.
+let tstop  = 50.3u
+let vopen  = 0.9 - 0.2*deep
+let vhalf  = vsup/2
+let tnow   = 0
+let twin   = 0
+let tclock = 0
+stop when v(vdda) < $&vopen
+tran 5n $&tstop 0 $&tmax
+
+let tnow = time[length(time)-1]
+if tnow < tstop
+  let twin = tnow
+  alter @vwin[pulse] = [ 0 1m $&twin 1n 1n 1n 3n 0 ]
+  delete all
+  stop when v(trip) > $&vhalf
+  resume
+end
+
+let tnow = time[length(time)-1]
+if tnow < tstop
+  let nwin = ceil((tnow + 10n - twin)/3n)
+  alter @vwin[pulse] = [ 0 1m $&twin 1n 1n 1n 3n $&nwin ]
+  delete all
+  stop when v(psw_n) > $&vhalf
+  resume
+end
+
+let tnow = time[length(time)-1]
+if tnow < tstop
+  let nclock = ceil((tnow - 9.95n)/20n) + 1
+  let tclock = 9.95n + 20n*nclock - 10n
+  let nedge  = 2*nclock
+  alter @vclk[pulse] = [ 0 $&vsup 9.95n 100p 100p 9.9n 20n $&nclock ]
+  alter @vstep[pulse] = [ 0 1m 10.05n 0.3n 0.4n 0.3n 10n $&nedge ]
+  delete all
+  resume
+end
 rusage all
-if length(time) < 100
-  echo rail: ERROR transient did not run
+
+let tnow = time[length(time)-1]
+if length(time) < 100 | tnow < tstop - 1n
+  echo rail: ERROR transient did not run to its end
   quit 1
 end
 
