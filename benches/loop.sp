@@ -45,6 +45,7 @@ Vinj    inj   0     dc 0 ac 1
 * VDDP switched off and the periphery isolated, as in retention
 Vpsw   psw_n  0     {vdd}
 Viso   iso    0     {vdd}
+.param hold_pull = 1e-7
 .include common/retention_load.inc
 
 * ----------------------------------------------------------------------------

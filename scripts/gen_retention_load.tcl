@@ -7,7 +7,7 @@
 set rows    16
 set columns 16
 set bits    8
-set hold_conductance 1e-7
+set hold_conductance "({hold_pull})"
 set hold_release     50e-9
 
 proc net_list {prefix count} {
@@ -72,10 +72,10 @@ puts $out "+      varr 0 array"
 
 section $out "Stored state"
 puts $out "* Checkerboard, q high where row plus column is even. Every q and qb is"
-puts $out "* pulled to its stored level through 10 MOhm at the operating point, because"
-puts $out "* source stepping drops .nodeset and a plain op ignores .ic (100 MOhm left"
-puts $out "* the cells off their state at sf, 0.60 V). The pull fades to nothing by 50 ns,"
-puts $out "* so the cells hold their state on their own through the transient."
+puts $out "* pulled to its stored level at the operating point through the conductance"
+puts $out "* hold_pull, which each bench sets, because source stepping drops .nodeset"
+puts $out "* and a plain op ignores .ic. The pull fades to nothing by 50 ns, so the"
+puts $out "* cells hold their state on their own through the transient."
 set fade "max(0, 1 - time/$hold_release)"
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $columns} {incr col} {
