@@ -33,8 +33,17 @@ Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
 * ----------------------------------------------------------------------------
 * Retention load
 * ----------------------------------------------------------------------------
-.param hold_pull = 1e-7
+.param hold_pull = 1e-4
 .include retention_load.inc
+
+* ----------------------------------------------------------------------------
+* Solver and operating point
+* ----------------------------------------------------------------------------
+* KLU with gmin stepping, as in the whole-macro benches. Sparse 1.3 filled
+* up to 440,000 non-zeroes with the array and its source stepping took
+* minutes or failed at fs, and KLU's source stepping failed at ss. Gmin
+* stepping swamps a weak cell pull, so the cells are pulled through 10 kOhm.
+.option klu gminsteps=1
 
 * ----------------------------------------------------------------------------
 * Time points after the clock edges and through the decision
