@@ -21,10 +21,10 @@ XMdp  done trip_n VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.6
 * The string is rppd, not rhigh: with rhigh here the retention runs at
 * typical stopped with "timestep too small" at the trip, where the foot opens
 * and the string current stops (design notes, section 4.7). Its current is
-* most of the entry discharge. XR1 and XR3 are trimmed, so that the trip,
-* which comes 12 to 18 ns after the crossing on the ramp, lands close to
-* the level: the static threshold lies 9 mV above it at 0.80 V and 1 mV
-* at 0.60 V.
+* most of the entry discharge. XR1 and XR3 are sized for the decision
+* delay, so that the trip, which comes 12 to 18 ns after the crossing on
+* the ramp, lands close to the level: the static threshold lies 9 mV above
+* it at 0.80 V and 1 mV at 0.60 V.
 XR1  VDDA c5  VSS rppd w=0.5u l=37.8u   $ 5 % long
 XR2  c5   c6  VSS rppd w=0.5u l=36u     $ 18.3 kOhm unit
 XR3  c6   c8  VSS rppd w=0.5u l=38.9u   $ 8 % long
