@@ -39,11 +39,11 @@ Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
 * ----------------------------------------------------------------------------
 * Solver and operating point
 * ----------------------------------------------------------------------------
-* KLU with gmin stepping, as in the whole-macro benches. Sparse 1.3 filled
-* up to 440,000 non-zeroes with the array and its source stepping took
-* minutes or failed at fs, and KLU's source stepping failed at ss. Gmin
+* Gmin stepping ahead of source stepping. Source stepping failed the
+* operating point at fs with the array and left Sparse 1.3 an order of up
+* to 440,000 non-zeroes. KLU's gmin stepping failed at ss and fs. Gmin
 * stepping swamps a weak cell pull, so the cells are pulled through 10 kOhm.
-.option klu gminsteps=1
+.option gminsteps=1
 
 * ----------------------------------------------------------------------------
 * Time points after the clock edges and through the decision
