@@ -460,6 +460,48 @@ its fix. Figures name the run that made them.
    the first bench took about 12 minutes with 10,120, and one with no load
    64 to 101 s, where it took 5 to 6 s.
 
+3.20 Rail bench cost on the sequencer's entry
+   The sequencer-driven bench of section 3.17 took 66 s of CPU and 7,329
+   time points for one run with no load (tt_1p20V_27C, deep 0, commit
+   6265831), and its run at load 1 did not finish within the bench's 31
+   minute limit. Three things cost the points. The window train set a
+   breakpoint every nanosecond from 60 ns after drop to the entry time-out,
+   642 ns, whatever the corner. The clock and the edge train ran to 49
+   cycles after the edge that samples ret, although the always-on clock
+   gate holds the sequencer's clock from RETAIN on. And the 50 ns step
+   limit took about 1,000 points through the 49 us in which nothing
+   switches.
+
+   The measure now stops the transient at three events and moves the
+   trains from there: the window opens once VDDA is 100 mV above the level
+   and closes 10 ns after the trip, and one cycle after psw_n rises the
+   clock and the edge train end. The step limit is 200 ns, which only binds
+   once the clock has stopped. The release on the third edge after the
+   trip is unchanged, so the figure is still judged on the sequencer's own
+   entry. The window source starts as a copy of the clock. Started as a
+   source with its first edge beyond the run, it moved the trip at tt by
+   1.7 ns and the error from 10.2 to 12.1 mV, although the two decks differ
+   in no breakpoint before the window opens, so the trip time carries about
+   2 mV of numerical spread from the step history. With the copy the trip
+   agrees with the old bench to 2 ps and the error to 0.013 mV. A run
+   without load now takes 37 to 51 s of CPU with 2,468 to 3,401 time points
+   (table in the CPU budget, section 5).
+
+   With the array the operating point under source stepping took minutes,
+   failed at fs, and left Sparse 1.3 a pivot order with up to 437,847
+   non-zeroes of fill-in, from which the transient never recovered.
+   Dynamic gmin stepping found the operating point at every corner and
+   level, with 11,299 to 78,367 non-zeroes, once the cells are pulled
+   through 10 kOhm at the operating point (section 4.17 gives why 10 MOhm
+   is lost to gmin stepping). Under KLU every stepping failed at fs, deep
+   0. With gminfactor=3 KLU's gmin stepping passed at fs and failed at ss,
+   deep 0, where KLU's source stepping had failed before (section 4.15). The
+   rail benches therefore keep Sparse and take gminsteps=1 in their own
+   option line. On
+   the same new bench at tt, deep 0, load 1 the old options gave 6.046 mV
+   in 1,001 s of CPU (fill-in 140,468) and the new ones 6.257 mV in 514 s
+   (78,367), with the same time points.
+
 4 Simulation
 ============
 
