@@ -322,8 +322,11 @@ was not taken. The retention run at sf_1p08V_0C deep 0 still stopped at
 85.5 ns with the new options, and at 251.7 ns with the 1 pF capacitor at iref
 removed, so the new options are not a cure for every stop.
 
-5 Stop rate at the entry trip
-=============================
+5 Rail bench
+============
+
+5.1 Stop rate at the entry trip
+-------------------------------
 
 The rail bench at tt_1p20V_27C with no load was run with 40 fixed-seed
 mismatch samples at each level, once on the first entry comparator and once
@@ -345,6 +348,8 @@ first    0.60   0 of 40                                none                     
 current  0.80   2 of 40, seeds 26 and 29 at 0.229 us   none                               79.6 to 101  7,338-7,399    144-184
                 and 0.228 us (trip)
 current  0.60   0 of 40                                none                               73.8 to 96   7,423-7,497    160-216
+staged   0.80   1 of 40, seed 16 at 0.2258 us (trip)   none                               29.4 to 50   2,715-2,856    160-192
+staged   0.60   0 of 40                                none                               39.8 to 61   3,298-3,470    189-236
 =======  =====  =====================================  =================================  ===========  =============  ========
 
 Every stop falls at the comparator's decision, where the trip latch sets and
@@ -354,3 +359,129 @@ It does remove the wrong figure of seed 32 (design notes, section 3.16). A
 run costs sixteen times the CPU of the first bench, because the sequencer
 adds about 700 transistors and the breakpoints add about 4,500 time points
 through entry.
+
+The staged bench of section 5.2 and the solver options of section 5.3
+(commit 09d44d7) were run the same way, with one run at a time for each
+level, and seed 40 at 0.80 V, cut short by that split, rerun with ngspice
+alone on the deck that signoff wrote. Its stop rate is that of the
+current circuit, one stop at the trip in 80 runs, and every other run gave
+a figure. Over the seeds that ran through the largest error from 1 us is
+3.0 to 15.1 mV at 0.80 V (39 seeds, mean 9.6 mV, sigma 2.5 mV, mean plus
+three sigma 17.2 mV) and 5.5 to 12.9 mV at 0.60 V (40 seeds, 13.7 mV), and
+over the first ten seeds 18.8 and 12.7 mV.
+
+5.2 Entry in stages
+-------------------
+
+The rail bench of commit 6265831 spent its points where nothing is judged:
+a breakpoint every nanosecond for 642 ns from 60 ns after drop, the clock
+and its breakpoint train for 49 cycles after the edge that samples ret, and
+the 50 ns step limit through the 49 us after the clock stopped. The bench
+now stops the transient at three events (VDDA 100 mV above the level, the
+trip, psw_n) and moves the trains from there, and its step limit is 200 ns
+(design notes, section 3.20). The following table compares one run of each
+at tt_1p20V_27C, deep 0, no load, `signoff sim signoff/niptide.toml rail
+--corner tt_1p20V_27C --samples 0 --at deep=0 --at load=0`. The machine ran
+eight to ten simulations at a time on its eight cores throughout, which
+spreads the CPU of the same deck by about 25 %.
+
+==========  =======================  ===========  ======  ========  ========
+Commit      Options                  Error        CPU, s  Accepted  Rejected
+==========  =======================  ===========  ======  ========  ========
+6265831     sign-off                 10.2117 mV   66.1    7,329     178
+09d44d7     sign-off, gminsteps=1    10.2246 mV   38.9    2,739     177
+==========  =======================  ===========  ======  ========  ========
+
+The trip time agrees to 1 ps and the error to 0.013 mV. A run with no load
+now takes 37 to 62 s at any corner and level, against the aim of about
+25 s. What is left is the entry itself: about 250 points and 8 s from the
+operating point to drop, and about 1,200 points through the 18 clocked
+cycles from the trip to RETAIN, where every edge is held to 30 ps steps.
+
+5.3 Operating point with the array
+----------------------------------
+
+With the array the operating point decides the run's cost, because Sparse
+1.3 takes its pivot order from the values of the first factor. The rail
+benches set `.option gminsteps=1` after the sign-off options and pull every
+cell through 10 kOhm at the operating point (design notes, section 3.20).
+The following table compares the options on the new bench at
+tt_1p20V_27C, deep 0, load 1 (commit 09d44d7, the old options by the same
+deck with that option line removed and the 10 MOhm pull, run with ngspice
+alone).
+
+===================================  ==========  ======  ========  ========  =========
+Options                              Error       CPU, s  Accepted  Rejected  Fill-in
+===================================  ==========  ======  ========  ========  =========
+sign-off (source stepping, 10 MOhm)  6.046 mV    1001.0  2,907     194       140,468
+with gminsteps=1, 10 kOhm            6.257 mV    513.9   2,911     190       78,367
+===================================  ==========  ======  ========  ========  =========
+
+The error moves by 0.21 mV. The old bench at the same case and options
+did not finish within the bench's 31 minute limit in this run.
+
+5.4 CPU a run and bench minutes
+-------------------------------
+
+Every run of the rail bench under the options of section 5.3 is given in
+the following table, from `signoff sim signoff/niptide.toml rail --corner
+NAME --samples 0 --at deep=0,1 --at load=0,1` on the tree of commit
+09d44d7. Fill-in is Sparse's count of non-zeroes added in the factor.
+
+============  ============  ======  =====  ========  ========  ======  ========  ========  =======
+Bench         Corner        Level   Load   Error     Trip, ns  CPU, s  Accepted  Rejected  Fill-in
+============  ============  ======  =====  ========  ========  ======  ========  ========  =======
+rail          tt_1p20V_27C  0.80 V  none   10.22 mV  158.9     38.9    2,739     177       4,193
+rail          tt_1p20V_27C  0.60 V  none   8.22 mV   311.4     44.0    3,401     211       2,982
+rail          ss_1p08V_0C   0.80 V  none   18.11 mV  128.9     39.7    2,577     114       3,766
+rail          ss_1p08V_0C   0.60 V  none   6.72 mV   307.2     47.2    3,376     143       3,072
+rail          ff_1p32V_70C  0.80 V  none   10.06 mV  170.7     36.5    2,795     181       2,962
+rail          ff_1p32V_70C  0.60 V  none   9.32 mV   284.4     41.2    3,317     208       2,962
+rail          sf_1p08V_0C   0.80 V  none   4.43 mV   109.3     37.4    2,468     58        6,251
+rail          sf_1p08V_0C   0.60 V  none   7.37 mV   263.4     47.2    3,171     70        2,958
+rail          fs_1p32V_70C  0.80 V  none   10.98 mV  205.9     50.5    2,945     163       2,922
+rail          fs_1p32V_70C  0.60 V  none   9.80 mV   351.5     62.0    3,490     182       3,905
+rail          tt_1p20V_27C  0.80 V  array  6.26 mV   188.1     513.9   2,911     190       78,367
+rail          tt_1p20V_27C  0.60 V  array  9.76 mV   361.0     460.5   3,684     229       44,248
+rail          ss_1p08V_0C   0.80 V  array  12.06 mV  149.2     364.9   2,738     120       52,499
+rail          ss_1p08V_0C   0.60 V  array  8.24 mV   355.7     561.1   3,581     154       66,645
+rail          ff_1p32V_70C  0.80 V  array  12.12 mV  200.1     251.6   2,955     205       10,874
+rail          ff_1p32V_70C  0.60 V  array  23.11 mV  330.1     284.1   3,381     229       10,874
+rail          sf_1p08V_0C   0.80 V  array  2.10 mV   129.9     654.5   2,586     50        134,971
+rail          sf_1p08V_0C   0.60 V  array  8.38 mV   307.9     440.4   3,329     59        52,577
+rail          fs_1p32V_70C  0.80 V  array  1.45 mV   239.6     271.6   3,049     153       11,299
+rail          fs_1p32V_70C  0.60 V  array  16.17 mV  403.8     376.7   3,668     186       32,141
+rail_timeout  tt_1p20V_27C  0.80 V  none   11.00 mV  158.9     71.2    4,207     265       2,928
+rail_timeout  tt_1p20V_27C  0.60 V  none   8.25 mV   311.3     63.4    4,342     266       3,693
+rail_timeout  ss_1p08V_0C   0.80 V  none   18.15 mV  128.9     55.5    4,098     180       3,042
+rail_timeout  ss_1p08V_0C   0.60 V  none   8.75 mV   307.2     57.2    4,295     181       3,042
+rail_timeout  ff_1p32V_70C  0.80 V  none   16.69 mV  170.7     52.4    4,233     276       2,932
+rail_timeout  ff_1p32V_70C  0.60 V  none   7.17 mV   284.4     54.7    4,345     273       2,932
+rail_timeout  sf_1p08V_0C   0.80 V  none   4.38 mV   109.3     60.8    3,998     74        2,912
+rail_timeout  sf_1p08V_0C   0.60 V  none   7.50 mV   263.4     53.0    4,174     86        2,912
+rail_timeout  fs_1p32V_70C  0.80 V  none   13.56 mV  205.9     49.6    4,185     233       3,039
+rail_timeout  fs_1p32V_70C  0.60 V  none   9.58 mV   351.5     54.8    4,291     229       2,850
+============  ============  ======  =====  ========  ========  ======  ========  ========  =======
+
+Every case now gives a figure, and every run stays under the 12 minute
+limit of one run. With the array a run takes 4.2 to 10.9 minutes, and the
+aim of 6 minutes is missed at tt, ss and sf, where Sparse's fill-in is 44,248
+to 134,971 non-zeroes against 10,874 to 32,141 at ff and fs, with about the
+same number of time points. The runs of rail_timeout all have no load, as
+its row does. The loop bench took about 8 s a run at every corner, level
+and load (`signoff sim signoff/niptide.toml loop --samples 0 --at deep=0,1
+--at load=0,1 -j 1`, 20 runs in 160 s), with phase margins of 64.1 to 79.8
+degrees as before. The bench minutes in signoff/niptide.toml are twice the
+largest CPU, rounded up, as the following table shows.
+
+============  ================  =======
+Bench         Largest CPU, min  Minutes
+============  ================  =======
+rail          10.9              22
+rail_timeout  1.2               3
+loop          0.2               2
+============  ================  =======
+
+The rail rows now take about 4,180 s of CPU with the array (ten runs) and
+about 45 s a run without it, against 6,240 s and 8 s in section 3.3, where
+a run without the array had no sequencer.

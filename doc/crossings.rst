@@ -16,19 +16,22 @@ below. iref follows the supply as in the sign-off corners (16 nA at 1.08 V,
 Crossing               Process  Supply  Temp   Res, cap    iref
 =====================  =======  ======  =====  ==========  =====
 ss_1p08V_0C_typ        ss       1.08 V  0 C    typ         16 nA
-ff_1p08V_70C_typ       ff       1.08 V  70 C   typ         16 nA
-ff_1p32V_70C_wcs       ff       1.32 V  70 C   wcs         24 nA
 ss_1p08V_0C_bcs        ss       1.08 V  0 C    bcs         16 nA
+ff_1p08V_70C_typ       ff       1.08 V  70 C   typ         16 nA
+ff_1p08V_70C_wcs       ff       1.08 V  70 C   wcs         16 nA
+fs_1p08V_70C_typ       fs       1.08 V  70 C   typ         16 nA
+fs_1p08V_70C_wcs       fs       1.08 V  70 C   wcs         16 nA
+ff_1p32V_70C_wcs       ff       1.32 V  70 C   wcs         24 nA
 =====================  =======  ======  =====  ==========  =====
 
-Every figure in this document comes from one run of the command below, at
-commit f0ccbf2, on the schematic netlists. It runs the rail and loop benches
-at load 0 with deep 0 and 1, and the hold bench with 40 mismatch samples of
-the fixed seed, through ``signoff sim benches/crossings.toml`` with two runs
-at a time. The full 200-sample hold run stays with the sign-off. Each
+The target runs the rail bench at load 0 with deep 0 and 1 at every
+crossing, and at load 1 as well at ff and fs with 1.08 V and 70 C, where the
+hand-off current, which follows VDD, is lowest against a load that does not.
+It runs the loop bench at load 0 and the hold bench with 40 mismatch samples
+of the fixed seed, through ``signoff sim benches/crossings.toml`` with two
+runs at a time. The full 200-sample hold run stays with the sign-off. Each
 crossing's header, logs and the summary are written to build/crossings/.
-The target exits with an error while any row is missed or any run fails,
-and it took about 2.5 minutes here.
+The target exits with an error while any row is missed or any run fails.
 
 ::
 
@@ -37,46 +40,56 @@ and it took about 2.5 minutes here.
 2 Retention rail
 ================
 
-The rail bench enters retention from the active state and holds VDDA to
-30 mV from 1 us after entry (settling error) and 50 us after entry (level
-error). Its results at the crossings are given in the following table.
+The rail bench enters retention on the sequencer's own entry and holds
+VDDA to 30 mV from 1 us after entry (settling error) and 50 us after entry
+(level error). The rail figures below are from commit 09d44d7, run with
+the same ``signoff sim benches/crossings.toml rail`` commands that the
+target issues, one crossing and one load at a time with one run at a time.
+The results are given in the following table, where the CPU is ngspice's
+analysis time of the run.
 
-=====================  ====  ===============  =============  =======  ===========
-Crossing               deep  Settling error   Level error    Trip     Lowest VDDA
-=====================  ====  ===============  =============  =======  ===========
-ss_1p08V_0C_typ        0     28.2 mV          0.1 mV         108 ns   0.767 V
-ss_1p08V_0C_typ        1     7.3 mV           0.4 mV         224 ns   0.585 V
-ff_1p08V_70C_typ       0     9.5 mV           -2.1 mV        95 ns    0.794 V
-ff_1p08V_70C_typ       1     17.2 mV          -1.4 mV        201 ns   0.600 V
-ff_1p32V_70C_wcs       0     28.7 mV          -1.3 mV        211 ns   0.805 V
-ff_1p32V_70C_wcs       1     24.2 mV          -0.5 mV        332 ns   0.602 V
-ss_1p08V_0C_bcs        0     **32.5 mV**      -0.4 mV        84 ns    0.762 V
-ss_1p08V_0C_bcs        1     6.7 mV           0.1 mV         169 ns   0.585 V
-=====================  ====  ===============  =============  =======  ===========
+================  =====  ====  ==============  ===========  ======  ===========  ======
+Crossing          Load   deep  Settling error  Level error  Trip    Lowest VDDA  CPU, s
+================  =====  ====  ==============  ===========  ======  ===========  ======
+ss_1p08V_0C_typ   none   0     20.6 mV         0.1 mV       107 ns  0.776 V      31
+ss_1p08V_0C_typ   none   1     8.4 mV          0.4 mV       254 ns  0.579 V      41
+ss_1p08V_0C_bcs   none   0     23.4 mV         -0.3 mV      87 ns   0.771 V      29
+ss_1p08V_0C_bcs   none   1     11.6 mV         0.1 mV       205 ns  0.576 V      40
+ff_1p08V_70C_typ  none   0     4.1 mV          -2.2 mV      112 ns  0.789 V      35
+ff_1p08V_70C_typ  none   1     6.5 mV          -1.4 mV      261 ns  0.581 V      44
+ff_1p08V_70C_wcs  none   0     7.7 mV          -1.7 mV      136 ns  0.791 V      33
+ff_1p08V_70C_wcs  none   1     4.9 mV          -1.2 mV      319 ns  0.583 V      43
+fs_1p08V_70C_typ  none   0     5.9 mV          -0.4 mV      105 ns  0.784 V      31
+fs_1p08V_70C_typ  none   1     6.8 mV          0.1 mV       251 ns  0.580 V      46
+fs_1p08V_70C_wcs  none   0     3.3 mV          0.2 mV       127 ns  0.788 V      32
+fs_1p08V_70C_wcs  none   1     5.5 mV          0.4 mV       306 ns  0.582 V      53
+ff_1p32V_70C_wcs  none   0     13.2 mV         -1.4 mV      262 ns  0.790 V      46
+ff_1p32V_70C_wcs  none   1     10.2 mV         -0.6 mV      439 ns  0.581 V      55
+ff_1p08V_70C_typ  array  0     19.9 mV         -4.3 mV      132 ns  0.792 V      265
+ff_1p08V_70C_typ  array  1     27.6 mV         -2.6 mV      301 ns  0.583 V      376
+ff_1p08V_70C_wcs  array  0     19.6 mV         -4.3 mV      158 ns  0.794 V      277
+ff_1p08V_70C_wcs  array  1     29.2 mV         -2.6 mV      363 ns  0.584 V      329
+fs_1p08V_70C_typ  array  0     11.9 mV         -2.8 mV      124 ns  0.790 V      269
+fs_1p08V_70C_typ  array  1     16.0 mV         -2.1 mV      292 ns  0.582 V      317
+fs_1p08V_70C_wcs  array  0     10.1 mV         -2.3 mV      148 ns  0.792 V      247
+fs_1p08V_70C_wcs  array  1     14.8 mV         -1.7 mV      351 ns  0.584 V      325
+================  =====  ====  ==============  ===========  ======  ===========  ======
 
-One case misses the 30 mV. At ss, 1.08 V and 0 C with bcs passives the
-deep 0 rail trips 33 mV below the level, because the sink ramps faster
-through the low-resistance comparator divider, and the pass device, held at
-about the load current, takes the first microseconds to bring VDDA back.
-The level error is met everywhere.
+Every case meets 30 mV, and the level error is within 4.3 mV everywhere.
+The closest case is ff at 1.08 V and 70 C with the array at 0.60 V, 27.6 mV
+with typical and 29.2 mV with wcs passives. The hand-off current follows
+VDD while the array leakage does not, so at low supply and hot the pass
+device takes over a larger share of the load after the release, and VDDA
+sags further before the loop brings it back. That margin of 0.8 mV lies
+within the spread of about 2 mV that the step history alone gives the
+trip (design notes, section 3.20).
 
-An earlier run of the same target, before a spare pulse source was added
-to the rail bench, gave 302.5 mV at ff, 1.08 V, 70 C with deep 0. With a
-5 ns step the trip latch of the entry comparator jumped within one step to
-its other state, or to its balance point with trip and trip_n both at
-0.535 V, and gear held it there, so the sink stayed half on. With the spare
-source the case gives 9.5 mV, but the source was later found to limit no
-step (its zero pulse width holds it high after entry), so the case was only
-moved by the extra breakpoint at entry and is not cured (design notes,
-section 4.14).
-
-These rail figures are from the first entry comparator and the first rail
-bench. The crossings were not rerun on the comparator and the
-sequencer-driven bench of commit 73f2b15. The configuration now also holds
-ff and fs at 1.08 V and 70 C with typical and wcs passives, where the
-replica current is lowest against a load that does not fall with VDD, and
-`make crossings` runs the rail there with the array as well as without.
-Those cases have not been run yet and stand in the pending list.
+The case at ss, 1.08 V and 0 C with bcs passives and deep 0, which missed
+at 32.5 mV on the first comparator and the first rail bench (commit
+f0ccbf2), now gives 23.4 mV. The earlier run of the target also gave
+302.5 mV at ff, 1.08 V, 70 C with deep 0, where the trip latch of the first
+comparator rested at its balance point (design notes, section 4.14). The
+current comparator gives 4.1 mV there.
 
 3 Regulator loop
 ================
@@ -99,7 +112,10 @@ ss_1p08V_0C_bcs        1     72.0 deg      18.3 kHz   55.7 dB
 =====================  ====  ============  =========  =======
 
 Every case meets 50 degrees. The least margin is 60.4 degrees at deep 1
-with fast transistors, high supply and wcs passives.
+with fast transistors, high supply and wcs passives. These loop figures
+are from the run of commit f0ccbf2 at four crossings and were not repeated
+on the current comparator, which the loop bench holds disabled. At the
+sign-off corners the current tree gives 64.1 to 79.8 degrees, as before.
 
 4 Bitcell hold
 ==============
@@ -121,4 +137,5 @@ ss_1p08V_0C_bcs        194.9 mV           4.3 mV       0.036 nA
 =====================  =================  ===========  ===============
 
 Every crossing meets 30 mV. The cell leakage is taken at the 0.60 V
-retention level.
+retention level. These hold figures are from the run of commit f0ccbf2 and
+were not repeated, because the bitcell and its bench have not changed.

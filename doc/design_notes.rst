@@ -502,6 +502,14 @@ its fix. Figures name the run that made them.
    in 1,001 s of CPU (fill-in 140,468) and the new ones 6.257 mV in 514 s
    (78,367), with the same time points.
 
+   On this bench the five corners give 4.4 to 18.1 mV with no load and 1.4
+   to 23.1 mV with the array, fs included, and the time-out case 4.4 to
+   18.1 mV (CPU budget, section 5.4). Over 40 seeds at tt with no load the
+   largest error, mean plus three sigma, is 17.2 mV at 0.80 V and 13.7 mV
+   at 0.60 V, with one stop at the trip in 80 runs. The ten-sample mismatch
+   run with the array (tt, 0.80 V) has not been made on this bench, so the
+   last figure for it is still the 33.5 mV of the first comparator.
+
 4 Simulation
 ============
 
