@@ -504,7 +504,7 @@ its fix. Figures name the run that made them.
 
    On this bench the five corners give 4.4 to 18.1 mV with no load and 1.4
    to 23.1 mV with the array, fs included, and the time-out case 4.4 to
-   18.1 mV (CPU budget, section 5.4). Over 40 seeds at tt with no load the
+   18.2 mV (CPU budget, section 5.4). Over 40 seeds at tt with no load the
    largest error, mean plus three sigma, is 17.2 mV at 0.80 V and 13.7 mV
    at 0.60 V, with one stop at the trip in 80 runs. The ten-sample mismatch
    run with the array (tt, 0.80 V) has not been made on this bench, so the
