@@ -27,10 +27,11 @@ retention_ic.inc) instead of .ic lines, which made each operating-point
 iteration five times dearer (section 4.16). The operating point of a
 whole-macro run now takes 7 to 13 s of CPU, against 60 to 105 s before.
 
-The block benches (rail, loop, startup, retention clock and hold) keep
-Sparse with source stepping, because under KLU their source stepping failed
-the rail bench with the array at ss, and gmin stepping loses their 10 MOhm
-cell pulls (section 4.17).
+The rail and rail_timeout benches keep Sparse and take gmin stepping in
+their own option line, with a 10 kOhm pull on every cell that fades out
+(design notes, section 3.20), because KLU failed their operating point at ss
+and fs. The other block benches (loop, startup, retention clock and hold)
+keep Sparse with source stepping.
 
 The step limit of each bench is given in the following table. A larger
 limit saves time only where the clock is stopped, because elsewhere the
@@ -42,7 +43,9 @@ Bench                             Step limit    Note
 read, pattern, active, wake       1 ns          clocked throughout
 retention, standby                50 ns         the clock-stopped hold is stepped by the
                                                 truncation error
-rail                              5 ns
+rail, rail_timeout                200 ns        breakpoint train from the ramp to the
+                                                trip; the run ends its clock one cycle
+                                                after RETAIN (section 5)
 startup                           20 ns
 retention clock                   0.05 ns       resolves the crowbar current of clock edges
 loop, hold                        none          operating point, AC and DC sweeps

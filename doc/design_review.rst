@@ -6,7 +6,7 @@ The plan was reviewed before design by readers who saw only the
 requirements and the plan, and a second reading of the plan added five
 cases later. Each finding below has its failing case in short, its
 severity, the fix that the design carries, and the bench, corner and figure
-that cover it now. Figures are from the sign-off run named in section 4; a
+that cover it now. Figures are from the sign-off run named in section 5; a
 row that is not met there stands in signoff/pending.
 
 1 Findings on the plan
@@ -160,7 +160,66 @@ figure that cover it.
      - Fixed: both documents hold tables from runs, and the retention load is one generated include (scripts/gen_retention_load.tcl).
      - reading
 
-4 Run
+4 Review of the corners landing
+===============================
+
+The review of the corners landing (CR1 to CR8) read the rail, comparator,
+hand-off aid, OTA, divider, sequencer and benches of that tree, ran a
+clean-clone CI and ran the rail bench outside it. Each finding below has
+its failing case in short, its severity, what the design does about it now,
+and the bench, corner and figure that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - State and fix
+     - Bench, corner and figure now
+   * - CR1
+     - high
+     - Ten seeds of the rail bench at tt, 0.80 V, no load gave a largest error of 5.3 to 31.7 mV from 1 us, mean plus three sigma about 39 mV, set by the entry comparator's offset, which counts twice at the rail.
+     - Fixed: the rail error budget is in design notes, section 3.14. The comparator has a 24 um / 1 um PMOS pair and a 4 um / 4 um NMOS mirror, whose current flows only while drop is high, on a six-unit rppd divider (section 3.15).
+     - @@CR1
+   * - CR2
+     - high
+     - The rail bench held drop for 660 ns and raised psw_n at 1 us, while the sequencer ends drop on the third clock edge after the trip.
+     - Fixed: the rail bench drives the synthesised sequencer netlist at 50 MHz and feeds the trip back, so drop, lvl, hdr_n and psw_n come from the sequencer (section 3.17); the time-out case is the bench rail_timeout with the trip input held low, own row rail_settling_timeout.
+     - @@CR2
+   * - CR3
+     - low
+     - The replica current follows VDD, not the load, and the crossings ran load 0 only.
+     - Checked, no change: make crossings runs ff and fs at 1.08 V and 70 C with the array, with typical and wcs passives, at both levels (Niptide block benches at crossings).
+     - @@CR3
+   * - CR4
+     - medium
+     - Active current 99.5 uA on a mild pattern; every address and din bit toggling was estimated at 115 to 120 uA.
+     - Fixed: the din registers take a clock gated by writes, the read wordline closes at sense enable, and the active bench runs the mild pattern and two toggling windows (design notes, sections 2.4 and 2.5).
+     - @@CR4
+   * - CR5
+     - medium
+     - The 0.5 ns input hold was shorter than the clock insertion to the input registers at slow, about 0.6 ns.
+     - Fixed: the stated hold is 1.0 ns with clk rising within 1 ns (10 to 90 %), which covers the input registers and the always-on clock gate (section 2.6); bench input_hold, own row input_hold.
+     - @@CR5
+   * - CR6
+     - high
+     - The clean-clone CI run took 85 to 94 minutes on eight cores and none of the ten retention runs gave a figure.
+     - Partly fixed: KLU with gmin stepping and a fading pulled start for the whole-macro benches (CPU budget, section 1), larger step limits where the clock is stopped, breakpoint trains where latches regenerate (design notes, section 4.22), and a cheaper rail bench (section 3.20).
+     - @@CR6
+   * - CR7
+     - high
+     - The entry comparator took 60 to 90 ns to decide, VDDA ran on under the level meanwhile, and two whole-macro stops fell on its slow edge into the trip latch.
+     - Fixed: the comparator's output node is held at an inverter threshold by 75 kOhm of feedback, so the current difference crosses a chain of three inverters at zero in nanoseconds, and the decision delay is part of the budget (sections 3.14 and 3.15). The entry in whole-macro runs is stepped at least every nanosecond (section 4.22).
+     - @@CR7
+   * - CR8
+     - low
+     - The always-on clock gate is a loop of three gates, which Verilator's lint and static timing report as a combinational loop in a clock path.
+     - Open: the OpenROAD flow of the sequencer, which must name the loop break, is not written yet (pending list, flow).
+     - none yet
+
+5 Run
 =====
 
 The figures are from the clean-clone CI run of commit f0ccbf2 on this
