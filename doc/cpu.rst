@@ -507,3 +507,61 @@ loop          0.2               2
 The rail rows now take about 4,180 s of CPU with the array (ten runs) and
 about 45 s a run without it, against 6,240 s and 8 s in section 3.3, where
 a run without the array had no sequencer.
+
+In the CI run of section 6 the rail run at sf_1p08V_0C, deep 0, with the
+array took 12.3 minutes, so the rail minutes are now 25.
+
+6 Clean-clone CI run
+====================
+
+The figures below are from one clean-clone CI run of commit 6a8df7e on this
+machine: `git clone` of the repository, then `bash .ci/run` with an empty
+HOME. The run took 4,364 s in all, of which the spec check of niptide took
+4,196 s and the faults 166 s, with eight ngspice runs at a time on eight
+cores, and it ended SIGNOFF OPEN on both configurations. CPU is ngspice's
+total analysis time of each run, read from its log; eight runs sharing the
+machine took about 10 % more than the same decks run four or five at a time
+(up to 15 % against the runs of design notes, section 4.22).
+
+=================================  ====  ===============  ============  ===========
+Runs                               Runs  CPU a run, s     CPU, s        Time points
+=================================  ====  ===============  ============  ===========
+retention, 5 corners, 2 levels     10    956 to 1,091     10,000        11,465 to
+                                                                        12,188
+rail with the array                10    288 to 738       4,617         -
+rail without the array, mismatch   60    33 to 69         2,727         -
+rail without the array, rail_level 10    37 to 57         466           -
+and rail_settling
+rail_timeout                       10    50 to 58         548           -
+pattern, 5 corners and 10 samples  15    397 to 435       6,123         5,376 to
+                                                                        5,657
+wake, 5 corners                    5     651 to 675       3,315         9,991 to
+                                                                        10,375
+standby, 5 corners                 5     378 to 408       1,964         5,862 to
+                                                                        6,159
+read, 5 corners                    5     140 to 150       720           1,683 to
+                                                                        1,782
+active                             1     323              323           4,231
+retention clock                    1     222              222           33,302
+input_hold                         1     201              201           3,068
+hold, loop, startup, sequencer     831   not read         not read      -
+=================================  ====  ===============  ============  ===========
+
+The runs whose CPU was read sum to about 31,200 s, 520 minutes of CPU
+(the hold, loop and startup logs print no analysis time; section 3.2 gives
+about 700 s for them), so the spec check kept about 7.5 of the eight cores
+busy for its 70 minutes. So the run misses the
+60 minute target by the CPU it holds, not by a tail. The retention runs
+take 32 % of it, the rail rows 27 % and the pattern runs 20 %. One
+retention run stopped (ss deep 1, at 3.2624 us in the read-back, after
+655 s); every other whole-macro run ran through. The breakpoint trains of
+design notes, section 4.22, take the runs through but add about 40 % to
+their points: the pattern run at tt took 401 s with them and 271 s with the
+clock-edge train alone. Every retention run and the rail run at sf deep 0
+with the array exceed the 12 minute aim for one run. The bench minutes in
+signoff/niptide.toml are at least twice the largest CPU of this run,
+rounded up.
+
+The faults check passed in 166 s: under sense_stage_dropped read_access
+failed, and under swapped_level_taps rail_level failed, as each patch
+describes.

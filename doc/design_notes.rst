@@ -868,8 +868,12 @@ its fix. Figures name the run that made them.
                                                                                           160
    ==============================  ========================  ===========================  ======
 
-   The trains cost time: the pattern run at tt takes 393 s with them and
-   271 s with the clock-edge train alone.
+   The standby stop without trains is from the CI run of 6265831, the
+   others from `signoff sim` of the merged tree. The trains cost time: the
+   pattern run at tt takes 393 s with them and 271 s with the clock-edge
+   train alone. In the clean-clone CI run of 6a8df7e every whole-macro run
+   ran through except retention at ss deep 1, which stopped at 3.2624 us in
+   the read-back, where that bench has no read windows.
 
 4.23 Stimulus times rounded to five digits
    The generator wrote the corners of every pin source with five

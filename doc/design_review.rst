@@ -25,27 +25,27 @@ row that is not met there stands in signoff/pending.
      - high
      - The comparator read the slow 10 MOhm regulator tap, which lags VDDA by hundreds of nanoseconds, so VDDA fell far below the level before the trip.
      - The comparator has its own 220 kOhm divider (rppd), switched on by drop; the latched trip stops the sink and opens the divider foot at once.
-     - rail bench, every corner, both levels and loads: trip 107 to 329 ns after drop; lowest VDDA in entry 0.773 V (ss deep 0) to 0.809 V at the 0.80 V level and 0.585 to 0.600 V at the 0.60 V level; VDDA at the trip 0.778 to 0.811 V and 0.587 to 0.602 V
+     - rail bench, every corner, both levels and loads: trip 109 to 404 ns after drop; lowest VDDA in entry 0.779 V (ss deep 0) to 0.792 V at the 0.80 V level and 0.578 to 0.583 V at the 0.60 V level; VDDA at the trip 0.785 to 0.795 V and 0.581 to 0.585 V
    * - DR2
      - high
      - A PMOS-input OTA at vref 0.40 V cannot drive the pass gate high enough to turn the pass device off at fast, hot corners with no load.
      - 5T OTA with a long NMOS pair, PMOS mirror and NMOS tail from the iref diode; the pass device (2/2 um) is off at the OTA ceiling.
-     - rail bench at ff_1p32V_70C and fs_1p32V_70C, load 0: VDDA at 50 us 0.798 to 0.800 V and 0.599 to 0.600 V, so the pass device is held off and the loop regulates; the largest error from 1 us is 28.9 mV (ff deep 0), within rail_settling
+     - rail bench at ff_1p32V_70C and fs_1p32V_70C, load 0: level error at 50 us -1.8 to 0.4 mV, so the pass device is held off and the loop regulates; the largest error from 1 us is at most 11.0 mV there, within rail_settling
    * - DR3
      - high
      - A crossover of 0.3 to 3 MHz lies above the rail and tap poles, with 5 to 40 degrees of margin.
      - The OTA output is the dominant pole through a 1.5 pF Miller capacitor; crossover about 10 to 25 kHz.
-     - loop bench, every corner, both levels and loads: phase margin 63.5 to 79.7 degrees, crossover 11.6 to 24.2 kHz, in all 20 runs
+     - loop bench, every corner, both levels and loads: phase margin 64.1 to 79.8 degrees in all 20 runs
    * - DR4
      - high
      - When the sink stops, the pass gate sits at the OTA ceiling and a nanoamp OTA needs tens of microseconds to bring it down, so VDDA sags out of the band.
      - While drop is high the hand-off aid holds the pass gate at a replica of 32 pass devices, about 10 kOhm, carrying about 32 times the load (LR2).
-     - rail bench to 50 us, every corner, both levels and loads: largest error from 1 us 4.8 to 28.9 mV against 30 mV (row rail_settling, met)
+     - rail bench to 50 us on the sequencer's entry, every corner, both levels and loads: largest error from 1 us 1.4 to 23.1 mV against 30 mV (row rail_settling, met)
    * - DR5
      - high
      - One retention run with both levels, 128 accesses and two holds would cost 37 to 104 minutes of CPU and time out.
      - One run per level; the array starts from the checkerboard and the bench writes two words (one on the ret edge) and reads all 32; entry ends on the trip.
-     - retention runs that complete take about 24 minutes (ff deep 1, fs deep 0 in the CI run of f0ccbf2); most pass their limit, and the limit is now 12 minutes to keep the sign-off run within its time (pending list)
+     - retention runs take 16 to 18 minutes of CPU, and nine of ten read back with no bit error (ss deep 1 stops in the read-back, pending list); over the 12 minute aim for one run (pending list, cpu_budget)
    * - DR6
      - high
      - Raising iso on the ret edge stops a write registered on the same edge.
@@ -55,12 +55,12 @@ row that is not met there stands in signoff/pending.
      - medium
      - The current budget left out the divider at fast and hot, the always-on flip-flop leakage and a third bias branch.
      - Budget of 430 nA; NMOS tail from the iref diode; dout pull-downs as single always-on NMOS.
-     - standby bench: 0.430 uA at ff_1p32V_70C, the binding corner, 0.117 uA at tt and 0.085 uA at ss, against 0.6 uA; the Liberty leakage sum of the always-on cells is not computed yet (pending list)
+     - standby bench: 0.435 uA at ff_1p32V_70C, the binding corner, 0.116 uA at tt, 0.085 uA at ss, 0.098 uA at sf and 0.190 uA at fs, against 0.6 uA; the Liberty leakage sum of the always-on cells is not computed yet (pending list)
    * - DR8
      - low
      - The wake figure passes early if the word read after wake equals the one held on dout, and the standby current reads low while VDDA still sags.
      - The wake bench reads a word that differs from the last one before entry; the standby bench averages only once VDDA has stopped moving.
-     - wake bench: 81.3 to 81.9 ns at tt, ff and fs with no bit error, against 100 ns (ss and sf stop, pending list); standby bench as DR7
+     - wake bench: 80.6 to 82.2 ns at every corner with no bit error, against 100 ns; standby bench as DR7
 
 2 Cases from the second reading
 ===============================
@@ -79,23 +79,23 @@ design does about it now.
    * - 1
      - The fast divider keeps draining VDDA after the trip until drop falls, and a clock stopped early leaves it on.
      - Fixed: the latched trip opens the divider foot and stops the sink at once; the datasheet gives 49 clk cycles after the ret edge before clk may stop.
-     - rail bench (trip and lowest VDDA at every corner): trip 107 to 329 ns after drop; lowest VDDA in entry 0.773 V (ss deep 0) to 0.809 V at the 0.80 V level and 0.585 to 0.600 V at the 0.60 V level; VDDA at the trip 0.778 to 0.811 V and 0.587 to 0.602 V
+     - rail bench (trip and lowest VDDA at every corner): trip 109 to 404 ns after drop; lowest VDDA in entry 0.779 V (ss deep 0) to 0.792 V at the 0.80 V level and 0.578 to 0.583 V at the 0.60 V level; VDDA at the trip 0.785 to 0.795 V and 0.581 to 0.585 V
    * - 2
      - The rail and retention benches end before the slow loop shows its hand-off error, and VDDP collapse is left out.
      - Fixed: the rail bench runs 50 us after entry at both levels and loads, takes the largest error from 1 us, and loads the rail with the macro's own periphery switch, periphery and array, so VDDP and the bitlines collapse (LR5).
-     - rail bench: largest error from 1 us to 50 us 4.8 to 28.9 mV against 30 mV (worst ff_1p32V_70C deep 0 load 0); VDDP 7 mV at 50 us at ff deep 1 load 1
+     - rail bench: largest error from 1 us to 50 us 1.4 to 23.1 mV against 30 mV (worst ff_1p32V_70C deep 1 load 1); VDDP 7 mV at 50 us at ff deep 1 load 1 (CI run of f0ccbf2)
    * - 3
      - The hand-off aid read a lagging tap and drove the pass gate the wrong way during settle.
      - Fixed: the aid reads no tap; it holds the pass gate at a replica while drop is high, the raised tail is gone, and the divider has speed-up capacitors.
-     - rail bench (row rail_settling, met): largest error from 1 us to 50 us 4.8 to 28.9 mV against 30 mV
+     - rail bench (row rail_settling, met): largest error from 1 us to 50 us 1.4 to 23.1 mV against 30 mV
    * - 4
      - No mismatch run covers the regulator or the entry comparator, whose offsets appear twice at the rail.
      - Still open and listed: own row rail_settling_mismatch, ten fixed-seed samples at tt, both levels, load 0; the ten-sample run at load 1 was made once and is out of CI for its time (pending list).
-     - rail bench, mismatch at tt, no load: samples 5.3 to 31.7 mV (deep 0) and 7.3 to 22.1 mV (deep 1), sample 5 at deep 0 stops; load 1, deep 0: 33.5 mV mean plus three sigma over ten samples against 30 mV
+     - row rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); the load-1 case stands in the pending list (CR1)
    * - 5
      - ret has no synchroniser, so an unaligned ret may split the state flip-flops.
-     - Fixed: ret and deep are specified as synchronous to clk, with 1.0 ns setup and 0.5 ns hold in the datasheet; the wake bench drops ret 0.5 ns after an edge.
-     - wake bench: 81.3 to 81.9 ns at tt, ff and fs with no bit error, against 100 ns, timed from ret falling 0.5 ns after an edge
+     - Fixed: ret and deep are specified as synchronous to clk, with 1.0 ns setup and 1.0 ns hold in the datasheet; the wake bench drops ret 1.0 ns after an edge.
+     - wake bench: 80.6 to 82.2 ns at every corner with no bit error, against 100 ns, timed from ret falling 1.0 ns after an edge
 
 3 Review of the first landing
 =============================
@@ -117,28 +117,28 @@ figure that cover it.
    * - LR1
      - high
      - Whole-macro runs stopped with "timestep too small" or passed their minutes at the warm and slow corners.
-     - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol. The stops are Newton failures after which ngspice restarts from the failed iterate, which the kit's OSDI devices read without any step limit (design notes, section 4.4); no cure is in yet. The spare pulse source of the rail benches limits no step, so the trip-latch case of the crossings is moved, not cured. The runs that still stop or pass their limit stand in the pending list.
-     - read at ss (3.54 ns) and pattern at ss and sf now run through; retention at tt deep 0, sf deep 1 and fs deep 1, wake at ss and sf and two pattern samples still stop (pending list); CPU table, section 4
+     - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol, the whole-macro benches run under KLU from a pulled start, and breakpoint trains hold the step short where latches regenerate (design notes, section 4.22). The stops are Newton failures after which ngspice restarts from the failed iterate, which the kit's OSDI devices read without any step limit (section 4.4); that mechanism is not cured, only kept out of the events that the trains cover.
+     - CI run of 6a8df7e: every read, pattern (samples included), wake, standby and active run runs through, and nine of ten retention runs; retention at ss deep 1 stops in the read-back (pending list); CPU budget, section 6
    * - LR2
      - high
      - Rail error 11 to 122 mV: the Miller capacitor dragged the pass gate with the ramp against a 450 kOhm replica whose current followed neither divider nor array.
      - Fixed in part: a replica of 32 pass devices (2 um long) with (VDD - Vsg) over an rhigh string, switched onto the gate through a long transmission gate while drop is high, about 10 kOhm at the gate; the string is tapped by lvl. Its working point follows VDD, not the resistor corner or the load, which CR3 (section 4) checks at the low supply with the array.
-     - rail bench, every corner, both levels and loads, to 50 us with the macro's periphery: 4.8 to 28.9 mV against 30 mV (worst ff_1p32V_70C deep 0 load 0)
+     - rail bench, every corner, both levels and loads, to 50 us with the macro's periphery: 1.4 to 23.1 mV against 30 mV (worst ff_1p32V_70C deep 1 load 1); crossings at 1.08 V and 70 C with the array up to 29.2 mV (CR3)
    * - LR3
      - medium
      - The loop in settle, with the tail raised, had 43 degrees at ss deep 1 load 0, and the loop stays there if clk stops in entry.
      - Fixed by removing the raised tail. The hand-off aid holds the gate through the replica until drop falls, after the trip, so there is no loop while drop is high, and from the fall of drop on the loop is the retention loop; rail_phase_margin therefore covers every state in which the loop can rest.
-     - loop bench, every corner, both levels and loads: 63.5 to 79.7 degrees, crossover 11.6 to 24.2 kHz
+     - loop bench, every corner, both levels and loads: 64.1 to 79.8 degrees
    * - LR4
      - medium
      - The wake figure took the last rise of dout over the run, and the read check passed bits that iso or the last read had left on dout.
      - Fixed: wake is timed from ret falling to the first rise after it of the last bit that must rise; every read inverts what dout held, and the check needs the swing after the edge; own row wake_bit_errors.
-     - wake bench: 81.3 to 81.9 ns at tt, ff and fs with no bit error (ss and sf stop, pending list); a data latch that never loads gives 52 pattern errors against 32 under the old check
+     - wake bench: 80.6 to 82.2 ns at every corner with no bit error; a data latch that never loads gives 52 pattern errors against 32 under the old check
    * - LR5
      - medium
      - The rail bench stood in a switch with its bulk on vdd and 200 fF of VDDP, so VDDP and the bitlines stayed up.
      - Fixed: the rail and loop benches load the rail with the macro's own switch, periphery and array from one generated include.
-     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV
+     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV (CI run of f0ccbf2; 23.1 mV in the CI run of 6a8df7e)
    * - LR6
      - medium
      - Four always-on flip-flops clocked at 50 MHz in retention would draw about 5 uA if the host left clk running.
@@ -182,37 +182,37 @@ and the bench, corner and figure that cover it.
      - high
      - Ten seeds of the rail bench at tt, 0.80 V, no load gave a largest error of 5.3 to 31.7 mV from 1 us, mean plus three sigma about 39 mV, set by the entry comparator's offset, which counts twice at the rail.
      - Fixed: the rail error budget is in design notes, section 3.14. The comparator has a 24 um / 1 um PMOS pair and a 4 um / 4 um NMOS mirror, whose current flows only while drop is high, on a six-unit rppd divider (section 3.15).
-     - @@CR1
+     - rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); 40 seeds at tt: 17.2 mV (39 seeds) and 13.7 mV; the load-1 case is in the pending list (rail_mismatch_load)
    * - CR2
      - high
      - The rail bench held drop for 660 ns and raised psw_n at 1 us, while the sequencer ends drop on the third clock edge after the trip.
      - Fixed: the rail bench drives the synthesised sequencer netlist at 50 MHz and feeds the trip back, so drop, lvl, hdr_n and psw_n come from the sequencer (section 3.17); the time-out case is the bench rail_timeout with the trip input held low, own row rail_settling_timeout.
-     - @@CR2
+     - rail bench on the sequencer, every corner, both levels and loads: 1.4 to 23.1 mV (worst ff_1p32V_70C, 0.60 V, array), row rail_settling met; rail_timeout, five corners, no load: 4.4 to 18.1 mV
    * - CR3
      - low
      - The replica current follows VDD, not the load, and the crossings ran load 0 only.
      - Checked, no change: make crossings runs ff and fs at 1.08 V and 70 C with the array, with typical and wcs passives, at both levels (Niptide block benches at crossings).
-     - @@CR3
+     - make crossings commands at 09d44d7, 22 rail cases: 3.3 to 29.2 mV, all met; closest ff at 1.08 V, 70 C, 0.60 V with the array, 29.2 mV with wcs and 27.6 mV with typical passives (pending list, crossing_margin)
    * - CR4
      - medium
      - Active current 99.5 uA on a mild pattern; every address and din bit toggling was estimated at 115 to 120 uA.
      - Fixed: the din registers take a clock gated by writes, the read wordline closes at sense enable, and the active bench runs the mild pattern and two toggling windows (design notes, sections 2.4 and 2.5).
-     - @@CR4
+     - active bench at tt_1p20V_27C: 86.8 uA mild, 88.3 uA with every address and din bit toggling, 91.9 uA with the data flipping on every write, against 100 uA (met); read at ss 3.16 ns
    * - CR5
      - medium
      - The 0.5 ns input hold was shorter than the clock insertion to the input registers at slow, about 0.6 ns.
      - Fixed: the stated hold is 1.0 ns with clk rising within 1 ns (10 to 90 %), which covers the input registers and the always-on clock gate (section 2.6); bench input_hold, own row input_hold.
-     - @@CR5
+     - input_hold bench at ss_1p08V_0C: 0 bit errors, smallest data-line split 147 mV, clock insertion 0.567 ns to the input registers and 0.408 ns to the always-on clock (met)
    * - CR6
      - high
      - The clean-clone CI run took 85 to 94 minutes on eight cores and none of the ten retention runs gave a figure.
      - Partly fixed: KLU with gmin stepping and a fading pulled start for the whole-macro benches (CPU budget, section 1), larger step limits where the clock is stopped, breakpoint trains where latches regenerate (design notes, section 4.22), and a cheaper rail bench (section 3.20).
-     - @@CR6
+     - clean-clone CI run of 6a8df7e: 72.7 minutes on 8 cores against 60 (pending list, cpu_budget); nine of ten retention runs read back with no bit error in 16 to 18 minutes of CPU, ss deep 1 stops in the read-back (CPU budget, section 6)
    * - CR7
      - high
      - The entry comparator took 60 to 90 ns to decide, VDDA ran on under the level meanwhile, and two whole-macro stops fell on its slow edge into the trip latch.
      - Fixed: the comparator's output node is held at an inverter threshold by 75 kOhm of feedback, so the current difference crosses a chain of three inverters at zero in nanoseconds, and the decision delay is part of the budget (sections 3.14 and 3.15). The entry in whole-macro runs is stepped at least every nanosecond (section 4.22).
-     - @@CR7
+     - rail bench at tt, 40 seeds a level, no load: 1 stop at 0.80 V (seed 16, at the trip), none at 0.60 V; CI run of 6a8df7e: every retention, standby and wake run passes the entry trip, and the only stop is in a read-back
    * - CR8
      - low
      - The always-on clock gate is a loop of three gates, which Verilator's lint and static timing report as a combinational loop in a clock path.
@@ -222,9 +222,11 @@ and the bench, corner and figure that cover it.
 5 Run
 =====
 
-The figures are from the clean-clone CI run of commit f0ccbf2 on this
-machine (`bash .ci/run`, 6,696 s for the spec check on eight cores), read
-from its report and from each run's log, except the first-entry and
-crossing runs, which are from `make startup` and `make crossings`. Rows
-that are not met there, and the runs that stopped or passed their limit,
-stand in signoff/pending with their figures.
+The figures are from the clean-clone CI run of commit 6a8df7e on this
+machine (`bash .ci/run` with an empty HOME, 4,364 s in all, 4,196 s for the
+spec check on eight cores), read from its report and from each run's log,
+except the first-entry, crossing and stop-rate runs, which are from
+`make startup`, the commands of `make crossings` and `signoff sim` as named
+in each row. Sections 1 to 3 give the figures of earlier runs where a row
+says so. Rows that are not met there, and the runs that stopped, stand in
+signoff/pending with their figures.

@@ -41,31 +41,29 @@ replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 2 Results
 
-Figures are from the clean-clone CI run of commit 7afaccd on this machine
+Figures are from the clean-clone CI run of commit 6a8df7e on this machine
 (`bash .ci/run` with an empty HOME, eight runs at a time on eight cores,
-1 h 22 min in all, ending SIGNOFF OPEN on both configurations). The
-circuits are those of the CI run of f0ccbf2, which gave the same figures
-wherever both runs finished. Every row of the locked limits is listed; a row
-that is not met stands in `signoff/pending` with its reason. "stop" is a run
-that ngspice ended with "timestep too small", "limit" one that passed its
-time limit, "no OP" one whose operating point failed; all count as unmet.
-All figures are on the schematic: no layout is drawn yet.
+1 h 13 min in all, ending SIGNOFF OPEN on both configurations). Every row of
+the locked limits is listed; a row that is not met stands in
+`signoff/pending` with its reason. "stop" is a run that ngspice ended with
+"timestep too small"; it counts as unmet. All figures are on the
+schematic: no layout is drawn yet.
 
 | Row | Limit | ss_1p08V_0C | tt_1p20V_27C | ff_1p32V_70C | sf_1p08V_0C | fs_1p32V_70C | State |
 |-----|-------|-------------|--------------|--------------|-------------|--------------|-------|
-| read_access | at most 5 ns | 3.54 | 2.34 | 1.76 | 2.89 | 2.06 | met |
-| retention_bit_errors, deep 0 | 0 | limit | stop | limit | limit | limit | pending |
-| retention_bit_errors, deep 1 | 0 | limit | limit | limit | stop | no OP | pending |
-| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 23.3 | 15.3 | 28.9 | 8.1 | 27.6 | met |
-| rail_phase_margin (least of 4) | at least 50 deg | 64.8 | 64.0 | 67.7 | 67.3 | 63.5 | met |
+| read_access | at most 5 ns | 3.16 | 2.04 | 1.52 | 2.53 | 1.79 | met |
+| retention_bit_errors, deep 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| retention_bit_errors, deep 1 | 0 | stop | 0 | 0 | 0 | 0 | pending |
+| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 18.1 | 10.2 | 23.1 | 8.4 | 16.2 | met |
+| rail_phase_margin (least of 4) | at least 50 deg | 65.0 | 64.1 | 67.9 | 67.3 | 64.1 | met |
 | hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 193.0 / 173.2 | - | - | met |
-| wake_to_read | at most 100 ns | stop | 81.9 | 81.3 | stop | 81.6 | pending |
-| deep_retention_current | at most 0.6 uA | 0.085 | 0.117 | 0.430 | limit | limit | pending |
-| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.117 | 0.430 | limit | limit | stretch, unmet at ff |
-| active_current | at most 100 uA | - | 99.5 | - | - | - | met |
+| wake_to_read | at most 100 ns | 82.2 | 81.1 | 80.6 | 81.6 | 80.8 | met |
+| deep_retention_current | at most 0.6 uA | 0.085 | 0.116 | 0.435 | 0.098 | 0.190 | met |
+| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.116 | 0.435 | 0.098 | 0.190 | stretch, unmet at ff |
+| active_current | at most 100 uA | - | 91.9 | - | - | - | met |
 | function_typical | 0 bit errors | - | 0 | - | - | - | met |
-| function_corners | 0 bit errors | 0 | 0 | 0 | 0 | limit | pending |
-| function_mismatch (10 samples) | 0 bit errors | - | 5 samples 0, 2 stop, 3 limit | - | - | - | pending |
+| function_corners | 0 bit errors | 0 | 0 | 0 | 0 | 0 | met |
+| function_mismatch (10 samples) | 0 bit errors | - | 0 in every sample | - | - | - | met |
 | model_access_agreement | at most 15 % | - | no model yet | - | - | - | pending |
 | sequencer_bench, sequencer_reset | 0 | - | 0, 0 | - | - | - | met |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | - | no flow yet | - | - | - | pending |
@@ -75,20 +73,16 @@ The project's own rows from the same run are given in the table below.
 
 | Own row | Limit | Figure | State |
 |---------|-------|--------|-------|
-| rail_settling_mismatch (10 samples, tt, no load) | at most 30 mV | samples 5.3 to 31.7 mV (deep 0) and 7.3 to 22.1 mV (deep 1); sample 5 at deep 0 stops | pending |
+| rail_settling_mismatch (10 samples, no load, mean plus 3 sigma) | at most 30 mV | 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V (tt, ss, ff) | met |
+| rail_settling_timeout (no load, five corners) | at most 30 mV | 4.4 to 18.1 mV | met |
 | rail_level (settled level, no load, five corners) | within 30 mV | -1.8 to 0.6 mV | met |
-| wake_bit_errors | 0 | 0 at tt, ff and fs; ss and sf stop | pending |
+| wake_bit_errors | 0 | 0 at every corner | met |
 | retention_clock_current (ff) | at most 0.1 uA | -0.0008 uA | met |
 | bias_startup (five corners) | at most 40 us | 10.1 to 28.9 us | met |
+| input_hold (ss) | 0 | 0 | met |
 
-The retention bench at tt_1p20V_27C read both patterns back with no bit
-error in the CI run of commit e64f1c5, before the hand-off aid was redesigned.
-In the run of f0ccbf2 it stopped with "timestep too small" at deep 0 during
-the read-back after the wake and passed its limit at deep 1, so that result
-is not shown for the current design. In the run of f0ccbf2, with a
-retention limit of 25 minutes, the bench at ff deep 1 and fs deep 0 read
-back with no bit error, the rail 0.599 V at the end of the hold; with the
-12 minute limit of the run of 7afaccd they passed their limit.
+The run took 72.7 minutes against the 60 minute target, so the CPU budget
+stands open in `signoff/pending` (doc/cpu.rst, section 6).
 
 ## 3 Use
 
@@ -113,7 +107,7 @@ CI (`.ci/run`) builds every netlist from source, runs `make test`, runs
 
 Two runs stay outside CI, with their results recorded in `doc/`:
 
-    make crossings   rail, loop and hold benches at the crossings of the ranges (Niptide block benches at crossings)
+    make crossings   rail, loop and hold benches at the crossings of the ranges, the rail with the array at 1.08 V and 70 C too (Niptide block benches at crossings)
     make startup     regulator bias start-up from iref = 0, then a first entry (Niptide regulator start-up)
 
 ## 4 Layout of the repository
