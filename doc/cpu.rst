@@ -156,6 +156,10 @@ run, whose cost is then the 54 clocked entry cycles.
 3 Measured runs and budget
 ==========================
 
+This section gives the runs and the budget of the tree of c64ce6c, before
+the new entry comparator, the periphery repairs and the breakpoint trains.
+The budget of the current tree is the clean-clone CI run of section 6.
+
 3.1 Whole-macro runs
 --------------------
 
