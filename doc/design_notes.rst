@@ -451,7 +451,7 @@ its fix. Figures name the run that made them.
    stopped (row rail_settling_mismatch, `signoff sim ... --samples 10`). Over
    the 40 seeds of the stop-rate run at tt it is 17.2 and 13.6 mV. The
    mismatch case with the array (ten seeds, tt, 0.80 V) was not rerun on this
-   comparator: at about 9.5 minutes of CPU a run it was not run.
+   bench; section 3.20 gives it on the staged bench.
 
    With a 5 ns step limit in place of 50 ns, the run at tt, 0.80 V, no load
    gives the same figures to 1 uV (10.3928 against 10.3936 mV), at 151.8 s
@@ -507,8 +507,11 @@ its fix. Figures name the run that made them.
    18.2 mV (CPU budget, section 5.4). Over 40 seeds at tt with no load the
    largest error, mean plus three sigma, is 17.2 mV at 0.80 V and 13.7 mV
    at 0.60 V, with one stop at the trip in 80 runs. The ten-sample mismatch
-   run with the array (tt, 0.80 V) has not been made on this bench, so the
-   last figure for it is still the 33.5 mV of the first comparator.
+   run with the array at tt, 0.80 V (`signoff sim signoff/niptide.toml rail
+   --corner tt_1p20V_27C --samples 10 --at deep=0 --at load=1`, commit
+   56a8b8a, outside CI) gives 2.7 to 11.5 mV, mean 6.1 mV, sigma 2.7 mV and
+   mean plus three sigma 14.3 mV against 30 mV, with no stop, at 415 to
+   584 s of CPU a run. The first comparator gave 33.5 mV there.
 
 4 Simulation
 ============

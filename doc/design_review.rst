@@ -91,7 +91,7 @@ design does about it now.
    * - 4
      - No mismatch run covers the regulator or the entry comparator, whose offsets appear twice at the rail.
      - Still open and listed: own row rail_settling_mismatch, ten fixed-seed samples at tt, both levels, load 0; the ten-sample run at load 1 was made once and is out of CI for its time (pending list).
-     - row rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); the load-1 case stands in the pending list (CR1)
+     - row rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); ten samples with the array at tt, 0.80 V, outside CI: 14.3 mV (CR1)
    * - 5
      - ret has no synchroniser, so an unaligned ret may split the state flip-flops.
      - Fixed: ret and deep are specified as synchronous to clk, with 1.0 ns setup and 1.0 ns hold in the datasheet; the wake bench drops ret 1.0 ns after an edge.
@@ -182,7 +182,7 @@ and the bench, corner and figure that cover it.
      - high
      - Ten seeds of the rail bench at tt, 0.80 V, no load gave a largest error of 5.3 to 31.7 mV from 1 us, mean plus three sigma about 39 mV, set by the entry comparator's offset, which counts twice at the rail.
      - Fixed: the rail error budget is in design notes, section 3.14. The comparator has a 24 um / 1 um PMOS pair and a 4 um / 4 um NMOS mirror, whose current flows only while drop is high, on a six-unit rppd divider (section 3.15).
-     - rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); 40 seeds at tt: 17.2 mV (39 seeds) and 13.7 mV; the load-1 case is in the pending list (rail_mismatch_load)
+     - rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); 40 seeds at tt: 17.2 mV (39 seeds) and 13.7 mV; ten samples at tt, 0.80 V, with the array, outside CI: 14.3 mV (design notes, section 3.20)
    * - CR2
      - high
      - The rail bench held drop for 660 ns and raised psw_n at 1 us, while the sequencer ends drop on the third clock edge after the trip.
