@@ -99,6 +99,12 @@ proc clock_stop {duration} {
 # Output
 # ----------------------------------------------------------------------------
 
+# Times are written with nine digits. With five, a 100 ps edge beyond 10 us
+# rounded to a step of zero rise time (design notes, section 4.23).
+proc time_text {time} {
+    return [format %.9g $time]
+}
+
 # Opens a generated file and writes its banner; returns the channel.
 proc open_generated {path title} {
     set out [open $path w]
@@ -220,7 +226,7 @@ proc write_stimulus {path title trains {invert_by_deep 0}} {
     foreach pin $sources {
         puts $out "V$pin ${pin}_drive 0 pwl("
         foreach {time level} [pwl_points $pin $invert_by_deep] {
-            puts $out "+ [format "%.9g" $time] $level"
+            puts $out "+ [time_text $time] $level"
         }
         puts $out "+ )"
         puts $out "R$pin ${pin}_drive $pin 500"
@@ -236,25 +242,25 @@ proc write_stimulus {path title trains {invert_by_deep 0}} {
     set level 0
     foreach time [breakpoint_times $trains] {
         set level [expr {$level ? 0 : 1}]
-        puts $out "+ [format %.9g $time] [expr {$level ? "1m" : "0"}]"
+        puts $out "+ [time_text $time] [expr {$level ? "1m" : "0"}]"
     }
     puts $out "+ )"
     puts $out "Rstep step 0 1k"
     puts $out ""
     puts $out ".control"
     set last [dict get [lindex $program end] time]
-    puts $out "let tstop = [format %.5g [expr {$last + 20e-9}]]"
-    puts $out "let tperiod = [format %.5g $period]"
+    puts $out "let tstop = [time_text [expr {$last + 20e-9}]]"
+    puts $out "let tperiod = [time_text $period]"
     if {[llength $hold_window]} {
-        puts $out "let thold_start = [format %.5g [lindex $hold_window 0]]"
-        puts $out "let thold_end = [format %.5g [lindex $hold_window 1]]"
+        puts $out "let thold_start = [time_text [lindex $hold_window 0]]"
+        puts $out "let thold_end = [time_text [lindex $hold_window 1]]"
     }
     foreach {name time} $marks {
-        puts $out "let $name = [format %.5g $time]"
+        puts $out "let $name = [time_text $time]"
     }
     if {[llength $reads]} {
         set times {}
-        foreach read $reads { lappend times [format %.5g [lindex $read 0]] }
+        foreach read $reads { lappend times [time_text [lindex $read 0]] }
         puts $out "compose tread values $times"
         for {set bit 0} {$bit < 8} {incr bit} {
             set bits {}
@@ -378,7 +384,7 @@ require_full_swing wake
 write_stimulus $outdir/wake.inc "Wake stimulus" {edges reads wake entry}
 set out [open $outdir/wake.inc a]
 puts $out ".control"
-puts $out "let twake = [format %.5g $wake_request]"
+puts $out "let twake = [time_text $wake_request]"
 puts $out ".endc"
 close $out
 
