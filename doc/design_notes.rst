@@ -850,9 +850,13 @@ its fix. Figures name the run that made them.
    are breakpoints, in four trains that each bench takes as it needs:
    after every rising clock edge, through the sense window of every read,
    through the wake edge and the two after it, and every nanosecond
-   through entry. Each breakpoint costs about four time points, so the
-   retention bench leaves out the read windows and keeps the stops in the
-   read-back on the pending list. The table below gives the runs that
+   through entry. Each breakpoint costs about four time points. With every
+   train, read windows from 1.0 to 3.5 ns and both clock edges, retention
+   at ss ran past 19 minutes of CPU without finishing, so the retention
+   bench leaves out the read windows and keeps the stops in the read-back
+   on the pending list. With the entry and wake trains alone, retention at
+   ss deep 0 stopped again at 0.2716 us, 1.6 ns after the clock edge that
+   follows the trip, so that bench keeps the clock-edge train too. The table below gives the runs that
    stopped on the merged tree with the trains added (`signoff sim`, one
    run a case; retention at tt deep 0 and sf deep 1 with the entry and wake
    trains only, before the clock-edge train was added to that bench).
