@@ -483,7 +483,10 @@ its fix. Figures name the run that made them.
    1.7 ns and the error from 10.2 to 12.1 mV, although the two decks differ
    in no breakpoint before the window opens, so the trip time carries about
    2 mV of numerical spread from the step history. With the copy the trip
-   agrees with the old bench to 2 ps and the error to 0.013 mV. A run
+   agrees with the old bench to 2 ps and the error to 0.013 mV. An edge
+   train after the rising clock edges alone stopped a test deck with
+   "timestep too small" at the trip (226 ns), so the rail bench keeps it
+   after both edges. A run
    without load now takes 37 to 51 s of CPU with 2,468 to 3,401 time points
    (table in the CPU budget, section 5).
 
