@@ -63,7 +63,7 @@ Viso   iso    0     {vdd}
 set num_threads=1
 let level = 0.8 - 0.2*deep
 if load > 0.5
-    save v(vddp) v(state_margin) v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb)
+    save v(vddp) v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb)
     save v(xarray.xr7c8.q) v(xarray.xr7c8.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
 end
 
@@ -77,11 +77,15 @@ if abs(vop - level) > 0.05
     print vop
     quit 1
 end
+.endc
 
+.include common/state_margin.inc
+
+.control
 * stored state, every cell and a few shown
 if load > 0.5
     let vddp_op = v(vddp)
-    let margin_op = v(state_margin)
+    let margin_op = margin_min
     print v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb)
     print v(xarray.xr7c8.q) v(xarray.xr7c8.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
     echo vddp_op_v = $&vddp_op

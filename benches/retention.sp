@@ -19,9 +19,14 @@ save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6
 + v(xdut.xper.xbit2.dl) v(xdut.xper.xbit2.dlb) v(xdut.xper.xbit3.dl) v(xdut.xper.xbit3.dlb)
 + v(xdut.xper.xbit4.dl) v(xdut.xper.xbit4.dlb) v(xdut.xper.xbit5.dl) v(xdut.xper.xbit5.dlb)
 + v(xdut.xper.xbit6.dl) v(xdut.xper.xbit6.dlb) v(xdut.xper.xbit7.dl) v(xdut.xper.xbit7.dlb)
-+ v(deep) v(xdut.vdda)
-tran 5e-9 $&tstop 0 50e-9
++ v(deep) v(xdut.vdda) v(xdut.trip) v(xdut.psw_n)
+let tran_step = 5e-9
+let tran_max = 50e-9
 .endc
+
+.csparam vsup = {vdd}
+.csparam entry_level = {0.8 - 0.2*deep}
+.include common/entry_stages.inc
 
 .include common/check_reads.inc
 

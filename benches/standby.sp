@@ -11,8 +11,19 @@ Rdeep deep_drive deep 500
 
 .control
 set num_threads=1
-save v(xdut.vdda) i(vdd)
-tran 5e-9 $&tstop 0 50e-9
+save v(xdut.vdda) i(vdd) v(xdut.trip) v(xdut.psw_n)
+* The limit binds only in the 30 us clock-stopped hold: 200 ns gave
+* 0.116351 uA at tt against 0.116361 uA with 50 ns, with 455 fewer time
+* points (design notes, section 4.26).
+let tran_step = 5e-9
+let tran_max = 200e-9
+.endc
+
+.csparam vsup = {vdd}
+.csparam entry_level = 0.6
+.include common/entry_stages.inc
+
+.control
 
 * average over the last 10 us, once VDDA has stopped moving
 let from = tstop - 10e-6

@@ -17,8 +17,18 @@ save v(vdd) v(clk) v(ret) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) 
 + v(xdut.xper.xbit2.dl) v(xdut.xper.xbit2.dlb) v(xdut.xper.xbit3.dl) v(xdut.xper.xbit3.dlb)
 + v(xdut.xper.xbit4.dl) v(xdut.xper.xbit4.dlb) v(xdut.xper.xbit5.dl) v(xdut.xper.xbit5.dlb)
 + v(xdut.xper.xbit6.dl) v(xdut.xper.xbit6.dlb) v(xdut.xper.xbit7.dl) v(xdut.xper.xbit7.dlb)
-tran 1e-9 $&tstop
++ v(xdut.trip) v(xdut.psw_n)
+* The sense windows and breakpoint trains set the step where the macro
+* switches, so the limit binds only in the clock-stopped hold: 50 ns there
+* gave the same figures as 1 ns at tt with 1,041 fewer time points
+* (design notes, section 4.26).
+let tran_step = 1e-9
+let tran_max = 50e-9
 .endc
+
+.csparam vsup = {vdd}
+.csparam entry_level = 0.6
+.include common/entry_stages.inc
 
 * every read, before entry and after wake, against the stimulus
 .include common/check_reads.inc

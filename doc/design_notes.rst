@@ -893,6 +893,85 @@ its fix. Figures name the run that made them.
    (31.086 us). Inputs of the input_hold bench moved by up to 5 ps. Times
    are now written with nine digits.
 
+4.24 Entry on its own events, and sense windows held by a sine
+   A histogram of the time points of the retention run at tt_1p20V_27C
+   deep 0 (tree of 6a8df7e, 10,497 accepted points, 862 s of CPU) put
+   4,950 of them in the entry (0.1 to 1.1 us), 1,473 in the wake, 3,827 in
+   the 33 read-back cycles and 41 in the 2 us hold. The window train alone,
+   a breakpoint every nanosecond from 80 to 600 ns after the edge that
+   samples ret, cost about 3 points a nanosecond, and an idle clock cycle
+   about 50. The pattern run at tt (5,097 points) spent 3,370 of them in
+   its eight reads, most of them on the breakpoint every 25 ps through each
+   sense window: after a breakpoint ngspice restarts with a tenth of the
+   step and the first order, so each one costs about four points.
+
+   The whole-macro entry is now staged as the rail bench's is
+   (benches/common/entry_stages.inc, section 3.20): the generator gives
+   the 49 entry cycles a clock source and an edge train of their own and
+   the entry a window source, and the transient stops once VDDA is 100 mV
+   above the level (the window starts), at the trip (the window ends 10 ns
+   later) and when psw_n rises (the clock and the edge train end on the
+   next edge, because in RETAIN the always-on clock gate already holds the
+   sequencer's clock). At tt the window then ran from 282 to 393 ns after
+   the edge that samples ret at 0.60 V and from 139 to 220 ns at 0.80 V,
+   and the clock ran 39 and 30 of the 49 cycles. The standby run at tt went
+   from 6,006 to 4,886 time points with 0.116361 uA, and the wake run from
+   10,184 to 9,245 with the same 81.083 ns.
+
+   Through each sense window a sine of a 200 ps period on a spare node,
+   gated on by a PWL source and loading 100 fF, now holds the step near
+   20 ps by its truncation error, with no restart: a lone gated sine gave
+   90, 45 and 23 points in 1.8 ns for periods of 200, 400 and 800 ps,
+   whatever the capacitor. On the pattern deck at tt cut after its first
+   read, sense enable crossed half VDD at 201.6268 ns with the breakpoint
+   train and at 201.6462, 201.6300 and 201.6262 ns with sines of 250, 100
+   and 50 ps, so the train and the finest sine agree, and a 250 ps sine
+   moves the crossing by 19 ps, 1 % of the read. The 200 ps period is the
+   20 ps step limit that took the wake stop of section 4.22 through. The
+   read run at tt then gives 2.056 ns against 2.0424 ns with 1,303 time
+   points against 1,715, and the whole pattern run 3,848 points against
+   5,503 with no bit error.
+
+   The retention bench had no read windows, to keep its CPU. With the new
+   entry and wake its run at sf_1p08V_0C deep 0 stopped in the read-back
+   at 3.36199 us, 1.99 ns after the clock edge of a read, where the sense
+   amplifiers fire, as the run at ss deep 1 had at 3.26238 us. With sense
+   windows through every read of the read-back both ran through with no
+   bit error, at 11,861 and 13,507 time points with a 200 ps sine and at
+   10,409 and 12,041 with a 300 ps one. The retention bench takes the
+   300 ps sine, a 30 ps step.
+
+   The runs of sections 4.24 to 4.26 are `signoff sim` runs, and ngspice
+   runs of their decks, on the working tree of this change as it was built
+   (committed as "Whole-macro entry on its own events, sense windows held by
+   a sine"), one change at a time; the profile and the cut pattern decks
+   are decks of the CI run of 6a8df7e.
+
+4.25 Behavioural margin sources tripled the fill-in of Sparse
+   The rail bench with the array took the smallest stored difference over
+   the array as it ran, in 17 behavioural sources of 16 and 32 terms. On
+   the operating point of the rail run at sf_1p08V_0C deep 0 load 1 Sparse
+   1.3 filled 134,971 non-zeroes with them and 44,887 without them (93,995
+   and 28,484 with pivrel = 1e-5), and they cost about 10 ms of load time
+   an iteration. The generator now saves every q and qb, and
+   benches/common/state_margin.inc takes the smallest difference from the
+   saved vectors after the run. The run went from 737 s of CPU to 297 s,
+   with the same time points, the same settling error (2.1035 mV against
+   2.1036 mV) and the same smallest margin (0.789242 V); the loop runs at
+   sf give the same phase margins to the last digit.
+
+4.26 An edge train cut before the window stopped the rail bench
+   To save the edge train's points in the entry cycles before the window
+   opens, the rail bench was given the train only to the cycle after drop
+   rose and again from the window on. At tt_1p20V_27C deep 0 with no load it
+   stopped with "timestep too small" at 129.95 ns, on a clock edge of the
+   entry counter, so both benches keep the edge train through every entry
+   cycle. Two step limits bind only where the clock is stopped and were
+   raised: the wake bench's from 1 ns to 50 ns (6,548 time points against
+   7,589 at tt, with the same 81.1 ns and 59.875 ns to ready) and the
+   standby bench's from 50 ns to 200 ns (4,431 points against 4,886,
+   0.116351 uA against 0.116361 uA).
+
 5 Sequencer
 ===========
 

@@ -46,7 +46,7 @@ proc program_start {{transition ""} {hold ""}} {
 # deep_swap 1 inverts addr0 by the pin deep on that edge (see write_stimulus).
 proc edge {args} {
     global program state clock_time period dout
-    set state [dict merge $state [dict create ret_delay {} deep_swap 0] $args]
+    set state [dict merge $state [dict create ret_delay {} deep_swap 0 entry_cycle 0] $args]
     lappend program [dict merge $state [dict create time $clock_time]]
     set clock_time [expr {$clock_time + $period}]
     if {[dict get $state ret]} { set dout 0 }
@@ -60,6 +60,14 @@ proc mark {name} {
 
 proc idle {count} {
     for {set i 0} {$i < $count} {incr i} { edge en 0 }
+}
+
+# The idle cycles after the edge that samples ret, which the datasheet asks
+# the host to clock while the macro enters retention. Their clock and edge
+# train come from pulse sources of their own, so that a bench can end them
+# once the sequencer has reached RETAIN (benches/common/entry_stages.inc).
+proc entry_cycles {count} {
+    for {set i 0} {$i < $count} {incr i} { edge en 0 entry_cycle 1 }
 }
 
 proc write_word {addr data} {
@@ -144,6 +152,7 @@ proc pwl_points {pin invert_by_deep} {
     if {$pin eq "clk"} {
         set points [list 0 0]
         foreach entry $program {
+            if {[dict get $entry entry_cycle]} { continue }
             set rise [dict get $entry time]
             lappend points $rise 0 [expr {$rise + $clock_edge}] {{vdd}}
             set fall [expr {$rise + $period / 2}]
@@ -173,58 +182,111 @@ proc pwl_points {pin invert_by_deep} {
     return $points
 }
 
-# Returns the times of the breakpoint train. Each kind is listed in trains:
-#   edges  four in the nanosecond after every rising clock edge, where the
-#          flops switch
-#   reads  one every 25 ps from 1.0 to 3.0 ns after the edge of a read,
-#          where the sense amplifiers fire
-#   wake   the same after the wake edge and the two edges after it, where
-#          VDDA and VDDP come up and the periphery latches resolve
-#   entry  one every nanosecond from 80 ns to 600 ns after the edge that
-#          samples ret, where the entry comparator decides
-# Each breakpoint costs about four time points, because ngspice restarts
-# with a short step after it.
+# Returns the times of the breakpoint train after every rising clock edge,
+# four in the nanosecond where the flops switch, or none unless trains holds
+# edges. Each breakpoint costs about four time points, because ngspice
+# restarts with a short step and the first order after it. The entry cycles
+# take their edge train from a source of their own (see entry_sources).
 proc breakpoint_times {trains} {
     global program
     set times {}
-    set entry_at {}
-    set ret_before 0
-    set after_wake 0
+    if {"edges" ni $trains} { return $times }
     foreach entry $program {
+        if {[dict get $entry entry_cycle]} { continue }
         set rise [dict get $entry time]
-        if {"edges" in $trains} {
-            for {set k 1} {$k <= 4} {incr k} {
-                lappend times [expr {$rise + $k * 0.25e-9}]
-            }
-        }
-        if {$ret_before && ![dict get $entry ret]} { set after_wake 3 }
-        set reading [expr {[dict get $entry en] && ![dict get $entry we] && ![dict get $entry ret]}]
-        set sensing [expr {($reading && "reads" in $trains) || ($after_wake > 0 && "wake" in $trains)}]
-        if {$after_wake > 0} { incr after_wake -1 }
-        if {$sensing} {
-            for {set k 0} {$k <= 80} {incr k} {
-                lappend times [expr {$rise + 1.0e-9 + $k * 25e-12}]
-            }
-        }
-        if {[dict get $entry ret] && !$ret_before && $entry_at eq ""} {
-            set entry_at $rise
-        }
-        set ret_before [dict get $entry ret]
-    }
-    if {$entry_at ne "" && "entry" in $trains} {
-        for {set k 80} {$k <= 600} {incr k} {
-            lappend times [expr {$entry_at + $k * 1e-9}]
+        for {set k 1} {$k <= 4} {incr k} {
+            lappend times [expr {$rise + $k * 0.25e-9}]
         }
     }
     return [lsort -real -unique $times]
 }
 
-proc write_stimulus {path title trains {invert_by_deep 0}} {
+# Returns the sense windows as start and end pairs, each from 1.0 to 3.0 ns
+# after a clock edge:
+#   reads  the edge of every read, where the sense amplifiers fire
+#   wake   the wake edge and the two edges after it, where VDDA and VDDP
+#          come up and the periphery latches resolve
+proc sense_windows {trains} {
+    global program
+    set windows {}
+    set ret_before 0
+    set after_wake 0
+    foreach entry $program {
+        set rise [dict get $entry time]
+        if {$ret_before && ![dict get $entry ret]} { set after_wake 3 }
+        set reading [expr {[dict get $entry en] && ![dict get $entry we] && ![dict get $entry ret]}]
+        set sensing [expr {($reading && "reads" in $trains) || ($after_wake > 0 && "wake" in $trains)}]
+        if {$after_wake > 0} { incr after_wake -1 }
+        if {$sensing} {
+            lappend windows [expr {$rise + 1.0e-9}] [expr {$rise + 3.0e-9}]
+        }
+        set ret_before [dict get $entry ret]
+    }
+    return $windows
+}
+
+# Returns the time of the edge that samples ret first, and of the first
+# entry cycle and their count, or an empty list where the program has none.
+proc entry_timing {} {
+    global program
+    set entry_at {}
+    set first {}
+    set count 0
+    set ret_before 0
+    foreach entry $program {
+        if {[dict get $entry ret] && !$ret_before && $entry_at eq ""} {
+            set entry_at [dict get $entry time]
+        }
+        set ret_before [dict get $entry ret]
+        if {[dict get $entry entry_cycle]} {
+            if {$first eq ""} { set first [dict get $entry time] }
+            incr count
+        }
+    }
+    if {$entry_at eq "" || $first eq ""} { return {} }
+    return [list $entry_at $first $count]
+}
+
+# Sources of the entry: the clock of the entry cycles, in series with Vclk,
+# their edge train, and the window train, a breakpoint every nanosecond from
+# 80 to 600 ns after the edge that samples ret, where the entry comparator
+# decides. As written they run in full; benches/common/entry_stages.inc ends
+# them early on the entry's own events.
+proc entry_sources {out trains} {
+    global period clock_edge
+    lassign [entry_timing] entry_at first count
+    set high [expr {$period / 2 - $clock_edge}]
+    puts $out "* clock of the entry cycles, in series with Vclk"
+    puts $out "Vclkentry clk_entry 0 pulse(0 {vdd} [time_text $first] [time_text $clock_edge]\
+ [time_text $clock_edge] [time_text $high] [time_text $period] $count)"
+    if {"edges" in $trains} {
+        puts $out "* edge train of the entry cycles"
+        puts $out "Vedgeentry step_entry 0 pulse(0 1m [time_text [expr {$first + 0.25e-9}]] 0.25n 0.25n 0.25n\
+ [time_text $period] $count)"
+        puts $out "Redgeentry step_entry 0 1k"
+    }
+    if {"entry" in $trains} {
+        puts $out "* window train through the entry decision"
+        puts $out "Vwin win 0 pulse(0 1m [time_text [expr {$entry_at + 80e-9}]] 1n 1n 1n 3n 174)"
+        puts $out "Rwin win 0 1k"
+    }
+    puts $out ".control"
+    puts $out "let tentry = [time_text $entry_at]"
+    puts $out "let tentry_clock = [time_text $first]"
+    puts $out "let nentry = $count"
+    puts $out "let tclock_edge = [time_text $clock_edge]"
+    puts $out ".endc"
+    puts $out ""
+}
+
+proc write_stimulus {path title trains {invert_by_deep 0} {sense_period 200e-12}} {
     global sources reads program clock_time hold_window period marks
     set out [open_generated $path $title]
     puts $out "* pin drivers, 500 Ohm source impedance"
+    set staged [expr {[llength [entry_timing]] > 0}]
     foreach pin $sources {
-        puts $out "V$pin ${pin}_drive 0 pwl("
+        set return [expr {$pin eq "clk" && $staged ? "clk_entry" : "0"}]
+        puts $out "V$pin ${pin}_drive $return pwl("
         foreach {time level} [pwl_points $pin $invert_by_deep] {
             puts $out "+ [time_text $time] $level"
         }
@@ -247,6 +309,28 @@ proc write_stimulus {path title trains {invert_by_deep 0}} {
     puts $out "+ )"
     puts $out "Rstep step 0 1k"
     puts $out ""
+
+    # Through a sense window a sine, gated on, holds the time step near a
+    # tenth of its period by its truncation error: 20 ps for a 200 ps period,
+    # at about half the time points of a breakpoint every 25 ps (design
+    # notes, section 4.24).
+    set windows [sense_windows $trains]
+    if {[llength $windows]} {
+        set step_ps [expr {round($sense_period * 1e12 / 10)}]
+        puts $out "* sense windows: the step held near $step_ps ps on a spare node"
+        puts $out "Vsense_gate sense_gate 0 pwl("
+        puts $out "+ 0 0"
+        foreach {from to} $windows {
+            puts $out "+ [time_text [expr {$from - 10e-12}]] 0 [time_text $from] 1"
+            puts $out "+ [time_text $to] 1 [time_text [expr {$to + 10e-12}]] 0"
+        }
+        puts $out "+ )"
+        puts $out "Rsense_gate sense_gate 0 1k"
+        puts $out "Bsense_step sense_step 0 v = v(sense_gate)*sin(2*pi*time/[time_text $sense_period])"
+        puts $out "Csense_step sense_step 0 100f"
+        puts $out ""
+    }
+    if {$staged} { entry_sources $out $trains }
     puts $out ".control"
     set last [dict get [lindex $program end] time]
     puts $out "let tstop = [time_text [expr {$last + 20e-9}]]"
@@ -341,7 +425,7 @@ idle 3
 write_word 0 [checker_word 0]
 dict set memory 30 [checker_word 30]
 edge en 1 we 1 addr 30 din [checker_word 30] ret 1
-idle 49
+entry_cycles 49
 clock_stop 2e-6
 edge en 0 ret 0
 idle 3
@@ -355,7 +439,9 @@ for {set row 0} {$row < 16} {incr row} {
 }
 idle 1
 require_full_swing retention
-write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" {edges entry wake} 1
+# The read-back takes sense windows at a 30 ps step, the coarsest that took
+# the runs that stopped without them through (design notes, section 4.24).
+write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" {edges entry wake reads} 1 300e-12
 
 # wake: every read, before entry and after wake, is the inverse of what dout
 # held before it (iso clamps dout low in retention). ret falls the stated
@@ -370,7 +456,7 @@ write_word 6 0x00
 read_word 5
 read_word 6
 edge en 0 ret 1
-idle 49
+entry_cycles 49
 clock_stop 500e-9
 edge en 0 ret 1
 set wake_request [expr {$clock_time - $period + $input_hold}]
@@ -392,7 +478,7 @@ close $out
 program_start
 idle 3
 edge en 0 ret 1
-idle 49
+entry_cycles 49
 clock_stop 30e-6
 edge en 0 ret 1
 write_stimulus $outdir/standby.inc "Deep retention standby stimulus" {edges entry}

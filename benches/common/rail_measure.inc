@@ -7,7 +7,7 @@
 .control
 set num_threads=1
 if load > 0.5
-  save v(vddp) v(state_margin)
+  save v(vddp)
 end
 * entry in stages
 * The transient stops at three events to move the breakpoint trains. The
@@ -125,12 +125,15 @@ echo vdda_final_v = $&vfin
 echo level_error_mv = $&level_error_mv
 echo idd_na = $&idd_na
 
+.endc
+
+.include state_margin.inc
+
+.control
 * periphery rail and stored state
 if load > 0.5
   let vddp_fin = -1
-  let margin_min = -1
   meas tran vddp_fin   find v(vddp) at=$&tend
-  meas tran margin_min min v(state_margin) from=0 to=$&tend
   echo vddp_final_v = $&vddp_fin
   echo state_margin_min_v = $&margin_min
   if margin_min < 0
