@@ -30,8 +30,11 @@ whole-macro run now takes 7 to 13 s of CPU, against 60 to 105 s before.
 The rail and rail_timeout benches keep Sparse and take gmin stepping in
 their own option line, with a 10 kOhm pull on every cell that fades out
 (design notes, section 3.20), because KLU failed their operating point at ss
-and fs. The other block benches (loop, startup, retention clock and hold)
-keep Sparse with source stepping.
+and fs. With the array they save every cell node and find the smallest
+stored difference after the run, because behavioural sources that found it
+during the run tripled Sparse's fill-in (section 4.25). The other block
+benches (loop, startup, retention clock and hold) keep Sparse with source
+stepping.
 
 The step limit of each bench is given in the following table. A larger
 limit saves time only where the clock is stopped, because elsewhere the
@@ -40,9 +43,12 @@ clock edges and the truncation error set the step.
 ================================  ============  =============================================
 Bench                             Step limit    Note
 ================================  ============  =============================================
-read, pattern, active, wake       1 ns          clocked throughout
-retention, standby                50 ns         the clock-stopped hold is stepped by the
-                                                truncation error
+read, pattern, active             1 ns          clocked throughout
+retention, wake                   50 ns         the clock-stopped hold is stepped by the
+                                                truncation error; the entry is staged
+                                                as the rail bench's (design notes,
+                                                sections 4.24 and 4.26)
+standby                           200 ns        the same, with a 30 us hold
 rail, rail_timeout                200 ns        breakpoint train from the ramp to the
                                                 trip; the run ends its clock one cycle
                                                 after RETAIN (section 5)
@@ -51,22 +57,26 @@ retention clock                   0.05 ns       resolves the crowbar current of 
 loop, hold                        none          operating point, AC and DC sweeps
 ================================  ============  =============================================
 
-The whole-macro stimulus files also hold a source on a spare node whose
-corners are breakpoints, in the trains of the following table (design
-notes, section 4.22). They keep the step short where latches regenerate,
-and each breakpoint costs about four time points.
+The whole-macro stimulus files also hold sources on spare nodes that keep
+the step short where latches regenerate (design notes, sections 4.22 and
+4.24): breakpoint trains, each breakpoint costing about four time points,
+and sense windows, through which a gated sine holds the step near a tenth
+of its period by its truncation error, with no restart. The entry cycles'
+clock, edge train and window train are sources of their own, which the
+bench ends on the entry's events (benches/common/entry_stages.inc).
 
 ==========================  =============================================
-Benches                     Breakpoint trains
+Benches                     Trains and windows
 ==========================  =============================================
-read, pattern, active,      four in the nanosecond after every rising
-input_hold                  clock edge, and one every 25 ps from 1.0 to
-                            3.0 ns after the edge of every read
-wake                        the same, and every nanosecond through entry,
-                            and every 25 ps after the wake edge and the two
-                            edges after it
-retention                   the clock-edge, entry and wake trains, with no
-                            read windows
+read, pattern, active,      four breakpoints in the nanosecond after
+input_hold                  every rising clock edge; a 20 ps step from
+                            1.0 to 3.0 ns after the edge of every read
+wake                        the same; a breakpoint every nanosecond from
+                            VDDA 100 mV above the level to 10 ns after
+                            the trip; a 20 ps step from 1.0 to 3.0 ns
+                            after the wake edge and the two edges after it
+retention                   the clock-edge, entry and wake trains and
+                            windows, with no read windows
 standby                     the clock-edge and entry trains
 ==========================  =============================================
 

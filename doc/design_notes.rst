@@ -938,8 +938,14 @@ its fix. Figures name the run that made them.
    amplifiers fire, as the run at ss deep 1 had at 3.26238 us. With sense
    windows through every read of the read-back both ran through with no
    bit error, at 11,861 and 13,507 time points with a 200 ps sine and at
-   10,409 and 12,041 with a 300 ps one. The retention bench takes the
-   300 ps sine, a 30 ps step.
+   10,409 and 12,041 with a 300 ps one. In the clean-clone CI run of
+   1d5725a, stopped by hand after 56 minutes once its retention, rail,
+   wake, standby, active and pattern runs had ended, all ten retention
+   runs read back with no bit error with the 300 ps windows, at 10,409 to
+   12,968 time points and 873 to 1,015 s of CPU: the windows added 2,100 to
+   2,500 points, a quarter, to every run, and that run was on course for
+   about 65 minutes. The retention bench therefore has no read windows
+   again, and its read-back stops stay on the pending list.
 
    The runs of sections 4.24 to 4.26 are `signoff sim` runs, and ngspice
    runs of their decks, on the working tree of this change as it was built
@@ -959,6 +965,15 @@ its fix. Figures name the run that made them.
    with the same time points, the same settling error (2.1035 mV against
    2.1036 mV) and the same smallest margin (0.789242 V); the loop runs at
    sf give the same phase margins to the last digit.
+
+   Without them the fill-in still ranged from 15,428 (ff deep 0) to
+   111,307 non-zeroes (tt deep 0, 883 s of CPU, 479 s of it factoring) in
+   the CI run of 1d5725a. With the pivot threshold pivrel at 1e-5 in place
+   of 1e-3, Sparse may take a smaller pivot for less fill-in: the run at tt
+   deep 0 filled 47,511 non-zeroes and took 415 s, with the same settling
+   error (6.2568 mV), trip (188.093 ns) and margin (0.79248 V). The rail
+   decks take it in their option line; without the array it moved the
+   error at tt deep 0 from 10.2246 to 10.2247 mV.
 
 4.26 An edge train cut before the window stopped the rail bench
    To save the edge train's points in the entry cycles before the window

@@ -439,9 +439,10 @@ for {set row 0} {$row < 16} {incr row} {
 }
 idle 1
 require_full_swing retention
-# The read-back takes sense windows at a 30 ps step, the coarsest that took
-# the runs that stopped without them through (design notes, section 4.24).
-write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" {edges entry wake reads} 1 300e-12
+# The read-back has no sense windows: windows at a 30 ps step took the two
+# runs that stop without them through, but added a quarter to the time
+# points of every run (design notes, section 4.24).
+write_stimulus $outdir/retention.inc "Retention checkerboard stimulus" {edges entry wake} 1
 
 # wake: every read, before entry and after wake, is the inverse of what dout
 # held before it (iso clamps dout low in retention). ret falls the stated
