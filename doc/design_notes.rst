@@ -971,9 +971,15 @@ its fix. Figures name the run that made them.
    the CI run of 1d5725a. With the pivot threshold pivrel at 1e-5 in place
    of 1e-3, Sparse may take a smaller pivot for less fill-in: the run at tt
    deep 0 filled 47,511 non-zeroes and took 415 s, with the same settling
-   error (6.2568 mV), trip (188.093 ns) and margin (0.79248 V). The rail
-   decks take it in their option line; without the array it moved the
-   error at tt deep 0 from 10.2246 to 10.2247 mV.
+   error (6.2568 mV), trip (188.093 ns) and margin (0.79248 V). Set in the
+   option line of the rail decks it applied without the array too, where
+   it moved the error at tt deep 0 from 10.2246 to 10.2247 mV, but in the
+   clean-clone CI run of e5b13a1 mismatch sample 5 at tt deep 0 stopped at
+   the trip (229.4 ns), a run that had given 7.6445 mV. The measure now
+   sets it only with the array (the option command ahead of the
+   transient); without the array the runs are those of the CI run of
+   6a8df7e again, and samples 1 to 5 at tt deep 0 give its figures to the
+   last digit, sample 5 included (`signoff sim`).
 
 4.26 An edge train cut before the window stopped the rail bench
    To save the edge train's points in the entry cycles before the window

@@ -43,10 +43,9 @@ Xrail  vddr 0 vdda vref iref hdr_n drop lvl trip rail
 * operating point at fs with the array and left Sparse 1.3 an order of up
 * to 440,000 non-zeroes. KLU's gmin stepping failed at ss and fs. Gmin
 * stepping swamps a weak cell pull, so the cells are pulled through 10 kOhm.
-* A pivot threshold of 1e-5 in place of 1e-3 lets Sparse order for less
-* fill-in: with the array 47,511 non-zeroes against 111,307 at tt deep 0,
-* with the same figures at half the CPU (design notes, section 4.25).
-.option gminsteps=1 pivrel=1e-5
+* With the array the measure lowers Sparse's pivot threshold to 1e-5
+* (rail_measure.inc, design notes, section 4.25).
+.option gminsteps=1
 
 * ----------------------------------------------------------------------------
 * Time points after the clock edges and through the decision

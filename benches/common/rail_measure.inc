@@ -6,8 +6,14 @@
 
 .control
 set num_threads=1
+* With the array a pivot threshold of 1e-5 in place of 1e-3 lets Sparse
+* order for less fill-in: 47,511 non-zeroes against 111,307 at tt deep 0,
+* with the same figures at half the CPU. Without it the runs keep 1e-3:
+* there the threshold only moved the step history, and one of 60 mismatch
+* runs stopped at the trip (design notes, section 4.25).
 if load > 0.5
   save v(vddp)
+  option pivrel=1e-5
 end
 * entry in stages
 * The transient stops at three events to move the breakpoint trains. The
