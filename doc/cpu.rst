@@ -32,7 +32,8 @@ their own option line, with a 10 kOhm pull on every cell that fades out
 (design notes, section 3.20), because KLU failed their operating point at ss
 and fs. With the array they save every cell node and find the smallest
 stored difference after the run, because behavioural sources that found it
-during the run tripled Sparse's fill-in (section 4.25). The other block
+during the run tripled Sparse's fill-in, and they lower Sparse's pivot
+threshold to 1e-5, which halves the fill-in again (section 4.25). The other block
 benches (loop, startup, retention clock and hold) keep Sparse with source
 stepping.
 
@@ -528,54 +529,76 @@ array took 12.3 minutes, so the rail minutes are now 25.
 6 Clean-clone CI run
 ====================
 
-The figures below are from one clean-clone CI run of commit 6a8df7e on this
+The figures below are from one clean-clone CI run of commit e5b13a1 on this
 machine: `git clone` of the repository, then `bash .ci/run` with an empty
-HOME. The run took 4,364 s in all, of which the spec check of niptide took
-4,196 s and the faults 166 s, with eight ngspice runs at a time on eight
-cores, and it ended SIGNOFF OPEN on both configurations. CPU is ngspice's
-total analysis time of each run, read from its log; eight runs sharing the
-machine took about 10 % more than the same decks run four or five at a time
-(up to 15 % against the runs of design notes, section 4.22).
+HOME. The run took 3,582 s in all, of which the spec check of niptide took
+3,434 s and the faults 146 s, with eight ngspice runs at a time on eight
+cores. It ended SIGNOFF FAIL on niptide: one of the 60 rail mismatch runs
+(tt deep 0, sample 5) stopped at the trip at 229.4 ns under the pivot
+threshold of 1e-5, which the next commit, 40daece, sets only with the array
+(design notes, section 4.25). Its runs without the array are therefore not
+those of 40daece; the table gives them for their CPU. CPU is ngspice's
+total analysis time of each run, read from its log.
 
 =================================  ====  ===============  ============  ===========
 Runs                               Runs  CPU a run, s     CPU, s        Time points
 =================================  ====  ===============  ============  ===========
-retention, 5 corners, 2 levels     10    956 to 1,091     10,000        11,465 to
-                                                                        12,188
-rail with the array                10    288 to 738       4,617         -
-rail without the array, mismatch   60    33 to 69         2,727         -
-rail without the array, rail_level 10    37 to 57         466           -
-and rail_settling
-rail_timeout                       10    50 to 58         548           -
-pattern, 5 corners and 10 samples  15    397 to 435       6,123         5,376 to
-                                                                        5,657
-wake, 5 corners                    5     651 to 675       3,315         9,991 to
-                                                                        10,375
-standby, 5 corners                 5     378 to 408       1,964         5,862 to
-                                                                        6,159
-read, 5 corners                    5     140 to 150       720           1,683 to
-                                                                        1,782
-active                             1     323              323           4,231
-retention clock                    1     222              222           33,302
-input_hold                         1     201              201           3,068
+retention, 5 corners, 2 levels     10    823 to 894       6,904         8,532 to
+                                                                        10,594
+pattern, 5 corners and 10 samples  15    350 to 403       5,648         3,721 to
+                                                                        4,027
+rail with the array                10    263 to 426       3,282         2,636 to
+                                                                        3,913
+wake, 5 corners                    5     537 to 605       2,845         5,981 to
+                                                                        6,962
+rail without the array, mismatch   60    23 to 54         2,491         1,158 to
+                                                                        3,658
+standby, 5 corners                 5     325 to 371       1,770         3,815 to
+                                                                        4,732
+read, 5 corners                    5     119 to 128       611           1,269 to
+                                                                        1,374
+rail_timeout                       10    52 to 63         575           4,072 to
+                                                                        4,618
+rail without the array, rail_level 10    38 to 52         433           2,526 to
+and rail_settling                                                       3,672
+active                             1     279              279           3,001
+retention clock                    1     276              276           33,302
+input_hold                         1     202              202           2,678
 hold, loop, startup, sequencer     831   not read         not read      -
 =================================  ====  ===============  ============  ===========
 
-The runs whose CPU was read sum to about 31,200 s, 520 minutes of CPU
-(the hold, loop and startup logs print no analysis time; section 3.2 gives
-about 700 s for them), so the spec check kept about 7.5 of the eight cores
-busy for its 70 minutes. So the run misses the
-60 minute target by the CPU it holds, not by a tail. The retention runs
-take 32 % of it, the rail rows 27 % and the pattern runs 20 %. One
-retention run stopped (ss deep 1, at 3.2624 us in the read-back, after
-655 s); every other whole-macro run ran through. The breakpoint trains of
-design notes, section 4.22, take the runs through but add about 40 % to
-their points: the pattern run at tt took 401 s with them and 271 s with the
-clock-edge train alone. Every retention run and the rail run at sf deep 0
-with the array exceed the 12 minute aim for one run. The bench minutes in
-signoff/niptide.toml are at least twice the largest CPU of this run,
-rounded up.
+The runs whose CPU was read sum to about 25,300 s, 422 minutes of CPU,
+against 520 in the run of 6a8df7e (72.7 minutes). The changes behind the
+difference are in design notes, sections 4.24 to 4.26: the whole-macro
+entry staged on its own events (the window train from VDDA 100 mV above the
+level to 10 ns after the trip instead of 520 ns, and the entry clock ended
+one cycle after RETAIN, 30 to 39 of the 49 cycles at tt); sense windows held
+by a gated sine instead of a breakpoint every 25 ps; the wake and standby
+step limits raised in their clock-stopped holds; the rail bench's margin
+sources moved out of the matrix and its pivot threshold lowered with the
+array. Per run, read went from 140 to 150 s to 119 to 128 s, pattern from
+397 to 435 s to 350 to 403 s, wake from 651 to 675 s to 537 to 605 s,
+standby from 378 to 408 s to 325 to 371 s, retention from 956 to 1,091 s
+to 823 to 894 s, and the rail runs with the array from 288 to 738 s to 263
+to 426 s.
 
-The faults check passed in 166 s: under sense_stage_dropped read_access
-failed, and under swapped_level_taps rail_level failed, as each patch
-describes.
+Two of the ten retention runs stopped in the read-back, where the sense
+amplifiers fire (sf deep 0 at 3.36199 us, ss deep 1 at 3.26238 us); every
+other whole-macro run ran through. Every retention run still exceeds the 12
+minute aim for one run. The bench minutes in signoff/niptide.toml are at
+least twice the largest CPU of this run, rounded up.
+
+The single retention-clock and input-hold runs now start first among the
+own rows, so that the 60 short mismatch runs end the spec check; in the run
+of 6a8df7e those two runs had held two cores for the last 3.5 minutes while
+the rest stood idle.
+
+An earlier clean-clone CI run of 1d5725a, with sense windows through the
+retention read-back, was stopped by hand after 56 minutes, once its
+retention, rail, wake, standby, active and pattern runs had ended: all ten
+retention runs read back with no bit error, at 873 to 1,015 s of CPU and
+10,409 to 12,968 time points, and the run was on course for about 65
+minutes (design notes, section 4.24).
+
+The faults check passed in 146 s: under sense_stage_dropped read_access
+failed, and under swapped_level_taps rail_level failed.

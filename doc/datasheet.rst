@@ -107,12 +107,12 @@ high for 16 more cycles, then VDDP is switched off. The clock may stop 49
 cycles after E. While iso is high the periphery clock is gated, so the
 periphery rests precharged through entry and wake. In retention the clock
 of the always-on logic is held too, so a clk left running adds at most
-0.1 uA to the retention current (-0.0008 uA at ff in the CI run of 6a8df7e,
+0.1 uA to the retention current (-0.0008 uA at ff in the CI run of e5b13a1,
 under 0.001 uA at every corner with `signoff sim` of the retention_clock bench).
 
 After power-up, ret must not be sampled high until 40 us after iref is
 applied, so that the regulator bias has settled (28.9 us at 16 nA, ss,
-1.08 V, 0 C, startup bench in the CI run of 6a8df7e).
+1.08 V, 0 C, startup bench in the CI run of e5b13a1).
 
 3.3 Wake
 --------
@@ -126,16 +126,18 @@ W+3.
 =================
 
 The table below gives each characteristic with its limit and the simulated
-range over the corners, from the clean-clone CI run of commit 6a8df7e on
-the schematic (no layout is drawn yet).
+range over the corners, from the clean-clone CI run of commit e5b13a1 on
+the schematic (no layout is drawn yet), except the rail rows without the
+array, which are from the clean-clone CI run of 6a8df7e, whose decks the
+next commit runs again (design notes, section 4.25).
 
 =====================================  ===============  ==========================  =================
 Characteristic                         Limit            Simulated                   Corners
 =====================================  ===============  ==========================  =================
-clk rise to dout (read access)         at most 5 ns     1.52 to 3.16 ns             all five
+clk rise to dout (read access)         at most 5 ns     1.54 to 3.16 ns             all five
 wake request to first correct read     at most 100 ns   80.6 to 82.2 ns             all five
 deep-retention current (0.60 V)        at most 0.6 uA   0.085 to 0.435 uA           all five
-active current, write and read 50 MHz  at most 100 uA   91.9 uA                     tt
+active current, write and read 50 MHz  at most 100 uA   92.1 uA                     tt
 bitcell hold margin at 0.50 V          at least 30 mV   173.2 mV or more (3 sigma)  ss ff, 0 and 70 C
 rail settling error from 1 us          at most 30 mV    1.4 to 23.1 mV              all five
 rail settling error, mismatch          at most 30 mV    24.9 mV or less (3 sigma)   tt ss ff
@@ -146,8 +148,10 @@ bias settling from iref = 0            at most 40 us    10.1 to 28.9 us         
 =====================================  ===============  ==========================  =================
 
 Retention with the checkerboard read back after 2 us gave no bit error at
-every corner and level except ss at 0.60 V, whose run stopped in
-simulation during the read-back; the pending list says so.
+every corner and level except sf at 0.80 V and ss at 0.60 V, whose runs
+stopped in simulation during the read-back; the pending list says so. With
+sense windows through the read-back (CI run of 1d5725a) all ten runs read
+back with no bit error.
 
 
 5 Hold-failure probability

@@ -118,7 +118,7 @@ figure that cover it.
      - high
      - Whole-macro runs stopped with "timestep too small" or passed their minutes at the warm and slow corners.
      - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol, the whole-macro benches run under KLU from a pulled start, and breakpoint trains hold the step short where latches regenerate (design notes, section 4.22). The stops are Newton failures after which ngspice restarts from the failed iterate, which the kit's OSDI devices read without any step limit (section 4.4); that mechanism is not cured, only kept out of the events that the trains cover.
-     - CI run of 6a8df7e: every read, pattern (samples included), wake, standby and active run runs through, and nine of ten retention runs; retention at ss deep 1 stops in the read-back (pending list); CPU budget, section 6
+     - CI run of e5b13a1: every read, pattern (samples included), wake, standby and active run runs through, and eight of ten retention runs; retention at sf deep 0 and ss deep 1 stops in the read-back, which all ten passed with sense windows in the CI run of 1d5725a at a quarter more time points (pending list; design notes, section 4.24); CPU budget, section 6
    * - LR2
      - high
      - Rail error 11 to 122 mV: the Miller capacitor dragged the pass gate with the ramp against a 450 kOhm replica whose current followed neither divider nor array.
@@ -138,7 +138,7 @@ figure that cover it.
      - medium
      - The rail bench stood in a switch with its bulk on vdd and 200 fF of VDDP, so VDDP and the bitlines stayed up.
      - Fixed: the rail and loop benches load the rail with the macro's own switch, periphery and array from one generated include.
-     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV (CI run of f0ccbf2; 23.1 mV in the CI run of 6a8df7e)
+     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV (CI run of f0ccbf2; 23.1 mV in the CI runs of 6a8df7e and e5b13a1)
    * - LR6
      - medium
      - Four always-on flip-flops clocked at 50 MHz in retention would draw about 5 uA if the host left clk running.
@@ -206,13 +206,13 @@ and the bench, corner and figure that cover it.
    * - CR6
      - high
      - The clean-clone CI run took 85 to 94 minutes on eight cores and none of the ten retention runs gave a figure.
-     - Partly fixed: KLU with gmin stepping and a fading pulled start for the whole-macro benches (CPU budget, section 1), larger step limits where the clock is stopped, breakpoint trains where latches regenerate (design notes, section 4.22), and a cheaper rail bench (section 3.20).
-     - clean-clone CI run of 6a8df7e: 72.7 minutes on 8 cores against 60 (pending list, cpu_budget); nine of ten retention runs read back with no bit error in 16 to 18 minutes of CPU, ss deep 1 stops in the read-back (CPU budget, section 6)
+     - Partly fixed: KLU with gmin stepping and a fading pulled start for the whole-macro benches (CPU budget, section 1), larger step limits where the clock is stopped, breakpoint trains where latches regenerate (design notes, section 4.22), a cheaper rail bench (section 3.20), the whole-macro entry staged on its own events and sense windows held by a gated sine (section 4.24), the rail bench's margin out of the matrix and a lower pivot threshold with the array (section 4.25).
+     - clean-clone CI run of e5b13a1: 59.7 minutes on 8 cores, about 422 minutes of CPU against 520 (CPU budget, section 6), but SIGNOFF FAIL on one rail mismatch stop that 40daece takes back (section 4.25); eight of ten retention runs read back with no bit error in 823 to 894 s of CPU, over the 12 minute aim, and sf deep 0 and ss deep 1 stop in the read-back (pending list, cpu_budget and retention_bit_errors)
    * - CR7
      - high
      - The entry comparator took 60 to 90 ns to decide, VDDA ran on under the level meanwhile, and two whole-macro stops fell on its slow edge into the trip latch.
      - Fixed: the comparator's output node is held at an inverter threshold by 75 kOhm of feedback, so the current difference crosses a chain of three inverters at zero in nanoseconds, and the decision delay is part of the budget (sections 3.14 and 3.15). The entry in whole-macro runs is stepped at least every nanosecond (section 4.22).
-     - rail bench at tt, 40 seeds a level, no load: 1 stop at 0.80 V (seed 16, at the trip), none at 0.60 V; CI run of 6a8df7e: every retention, standby and wake run passes the entry trip, and the only stop is in a read-back
+     - rail bench at tt, 40 seeds a level, no load: 1 stop at 0.80 V (seed 16, at the trip), none at 0.60 V; CI run of e5b13a1: every retention, standby and wake run passes the entry trip, and the only stops are in read-backs
    * - CR8
      - low
      - The always-on clock gate is a loop of three gates, which Verilator's lint and static timing report as a combinational loop in a clock path.
@@ -222,9 +222,12 @@ and the bench, corner and figure that cover it.
 5 Run
 =====
 
-The figures are from the clean-clone CI run of commit 6a8df7e on this
-machine (`bash .ci/run` with an empty HOME, 4,364 s in all, 4,196 s for the
+The figures are from the clean-clone CI run of commit e5b13a1 on this
+machine (`bash .ci/run` with an empty HOME, 3,582 s in all, 3,434 s for the
 spec check on eight cores), read from its report and from each run's log,
+except the rail rows without the array, which are from the clean-clone CI
+run of 6a8df7e (4,364 s in all), whose decks the next commit, 40daece, runs
+again (design notes, section 4.25),
 except the first-entry, crossing and stop-rate runs, which are from
 `make startup`, the commands of `make crossings` and `signoff sim` as named
 in each row. Sections 1 to 3 give the figures of earlier runs where a row

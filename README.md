@@ -41,26 +41,31 @@ replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 2 Results
 
-Figures are from the clean-clone CI run of commit 6a8df7e on this machine
+Figures are from the clean-clone CI run of commit e5b13a1 on this machine
 (`bash .ci/run` with an empty HOME, eight runs at a time on eight cores,
-1 h 13 min in all, ending SIGNOFF OPEN on both configurations). Every row of
-the locked limits is listed; a row that is not met stands in
-`signoff/pending` with its reason. "stop" is a run that ngspice ended with
-"timestep too small"; it counts as unmet. All figures are on the
-schematic: no layout is drawn yet.
+59.7 minutes in all). That run ended SIGNOFF FAIL, because one of the 60
+rail mismatch runs stopped at the trip under a pivot threshold that the
+next commit, 40daece, takes back for the runs without the array; the rows
+that those runs judge (rail_settling and rail_level at load 0,
+rail_settling_mismatch and rail_settling_timeout) are given from the
+clean-clone CI run of 6a8df7e, whose decks 40daece runs again (design notes,
+section 4.25). Every row of the locked limits is listed; a row that is not
+met stands in `signoff/pending` with its reason. "stop" is a run that
+ngspice ended with "timestep too small"; it counts as unmet. All figures
+are on the schematic: no layout is drawn yet.
 
 | Row | Limit | ss_1p08V_0C | tt_1p20V_27C | ff_1p32V_70C | sf_1p08V_0C | fs_1p32V_70C | State |
 |-----|-------|-------------|--------------|--------------|-------------|--------------|-------|
-| read_access | at most 5 ns | 3.16 | 2.04 | 1.52 | 2.53 | 1.79 | met |
-| retention_bit_errors, deep 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| read_access | at most 5 ns | 3.16 | 2.06 | 1.54 | 2.54 | 1.81 | met |
+| retention_bit_errors, deep 0 | 0 | 0 | 0 | 0 | stop | 0 | pending |
 | retention_bit_errors, deep 1 | 0 | stop | 0 | 0 | 0 | 0 | pending |
 | rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 18.1 | 10.2 | 23.1 | 8.4 | 16.2 | met |
 | rail_phase_margin (least of 4) | at least 50 deg | 65.0 | 64.1 | 67.9 | 67.3 | 64.1 | met |
 | hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 193.0 / 173.2 | - | - | met |
 | wake_to_read | at most 100 ns | 82.2 | 81.1 | 80.6 | 81.6 | 80.8 | met |
-| deep_retention_current | at most 0.6 uA | 0.085 | 0.116 | 0.435 | 0.098 | 0.190 | met |
-| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.116 | 0.435 | 0.098 | 0.190 | stretch, unmet at ff |
-| active_current | at most 100 uA | - | 91.9 | - | - | - | met |
+| deep_retention_current | at most 0.6 uA | 0.085 | 0.116 | 0.435 | 0.099 | 0.190 | met |
+| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.116 | 0.435 | 0.099 | 0.190 | stretch, unmet at ff |
+| active_current | at most 100 uA | - | 92.1 | - | - | - | met |
 | function_typical | 0 bit errors | - | 0 | - | - | - | met |
 | function_corners | 0 bit errors | 0 | 0 | 0 | 0 | 0 | met |
 | function_mismatch (10 samples) | 0 bit errors | - | 0 in every sample | - | - | - | met |
@@ -69,7 +74,8 @@ schematic: no layout is drawn yet.
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | - | no flow yet | - | - | - | pending |
 | column_read_access (niptide_column) | at most 5 ns | - | column not drawn | - | - | - | pending |
 
-The project's own rows from the same run are given in the table below.
+The project's own rows are given in the table below, from the same run
+except the rail rows without the array, which are from the run of 6a8df7e.
 
 | Own row | Limit | Figure | State |
 |---------|-------|--------|-------|
@@ -81,8 +87,10 @@ The project's own rows from the same run are given in the table below.
 | bias_startup (five corners) | at most 40 us | 10.1 to 28.9 us | met |
 | input_hold (ss) | 0 | 0 | met |
 
-The run took 72.7 minutes against the 60 minute target, so the CPU budget
-stands open in `signoff/pending` (doc/cpu.rst, section 6).
+The run took 59.7 minutes against the 60 minute target, 13 minutes less
+than the run of 6a8df7e, but a retention run still takes up to 15 minutes of
+CPU against the 12 minute aim, so the CPU budget stands open in
+`signoff/pending` (doc/cpu.rst, section 6).
 
 ## 3 Use
 
