@@ -529,6 +529,13 @@ array took 12.3 minutes, so the rail minutes are now 25.
 6 Clean-clone CI run
 ====================
 
+The clean-clone CI run of the next commit, 40daece, which sets the pivot
+threshold only with the array, took 3,348 s in all (spec check 3,203 s,
+faults 142 s, about 392 minutes of CPU) and ended SIGNOFF OPEN on both
+configurations with rc 0: its 60 mismatch runs ran through with the figures
+of the CI run of 6a8df7e, and its retention runs took 807 to 868 s. The
+table below is from the run before it.
+
 The figures below are from one clean-clone CI run of commit e5b13a1 on this
 machine: `git clone` of the repository, then `bash .ci/run` with an empty
 HOME. The run took 3,582 s in all, of which the spec check of niptide took
@@ -568,7 +575,7 @@ hold, loop, startup, sequencer     831   not read         not read      -
 =================================  ====  ===============  ============  ===========
 
 The runs whose CPU was read sum to about 25,300 s, 422 minutes of CPU,
-against 520 in the run of 6a8df7e (72.7 minutes). The changes behind the
+against 520 in the run of 6a8df7e (72.7 minutes) and 392 in that of 40daece (55.8 minutes). The changes behind the
 difference are in design notes, sections 4.24 to 4.26: the whole-macro
 entry staged on its own events (the window train from VDDA 100 mV above the
 level to 10 ns after the trip instead of 520 ns, and the entry clock ended

@@ -126,10 +126,8 @@ W+3.
 =================
 
 The table below gives each characteristic with its limit and the simulated
-range over the corners, from the clean-clone CI run of commit e5b13a1 on
-the schematic (no layout is drawn yet), except the rail rows without the
-array, which are from the clean-clone CI run of 6a8df7e, whose decks the
-next commit runs again (design notes, section 4.25).
+range over the corners, from the clean-clone CI run of commit 40daece on
+the schematic (no layout is drawn yet).
 
 =====================================  ===============  ==========================  =================
 Characteristic                         Limit            Simulated                   Corners

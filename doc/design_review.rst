@@ -207,7 +207,7 @@ and the bench, corner and figure that cover it.
      - high
      - The clean-clone CI run took 85 to 94 minutes on eight cores and none of the ten retention runs gave a figure.
      - Partly fixed: KLU with gmin stepping and a fading pulled start for the whole-macro benches (CPU budget, section 1), larger step limits where the clock is stopped, breakpoint trains where latches regenerate (design notes, section 4.22), a cheaper rail bench (section 3.20), the whole-macro entry staged on its own events and sense windows held by a gated sine (section 4.24), the rail bench's margin out of the matrix and a lower pivot threshold with the array (section 4.25).
-     - clean-clone CI run of e5b13a1: 59.7 minutes on 8 cores, about 422 minutes of CPU against 520 (CPU budget, section 6), but SIGNOFF FAIL on one rail mismatch stop that 40daece takes back (section 4.25); eight of ten retention runs read back with no bit error in 823 to 894 s of CPU, over the 12 minute aim, and sf deep 0 and ss deep 1 stop in the read-back (pending list, cpu_budget and retention_bit_errors)
+     - clean-clone CI run of 40daece: 55.8 minutes on 8 cores, about 392 minutes of CPU against 520, SIGNOFF OPEN (CPU budget, section 6; the run of e5b13a1 took 59.7 minutes and failed on one rail mismatch stop, section 4.25); eight of ten retention runs read back with no bit error in 823 to 894 s of CPU, over the 12 minute aim, and sf deep 0 and ss deep 1 stop in the read-back (pending list, cpu_budget and retention_bit_errors)
    * - CR7
      - high
      - The entry comparator took 60 to 90 ns to decide, VDDA ran on under the level meanwhile, and two whole-macro stops fell on its slow edge into the trip latch.

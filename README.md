@@ -41,15 +41,9 @@ replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 2 Results
 
-Figures are from the clean-clone CI run of commit e5b13a1 on this machine
+Figures are from the clean-clone CI run of commit 40daece on this machine
 (`bash .ci/run` with an empty HOME, eight runs at a time on eight cores,
-59.7 minutes in all). That run ended SIGNOFF FAIL, because one of the 60
-rail mismatch runs stopped at the trip under a pivot threshold that the
-next commit, 40daece, takes back for the runs without the array; the rows
-that those runs judge (rail_settling and rail_level at load 0,
-rail_settling_mismatch and rail_settling_timeout) are given from the
-clean-clone CI run of 6a8df7e, whose decks 40daece runs again (design notes,
-section 4.25). Every row of the locked limits is listed; a row that is not
+55.8 minutes in all, ending SIGNOFF OPEN on both configurations). Every row of the locked limits is listed; a row that is not
 met stands in `signoff/pending` with its reason. "stop" is a run that
 ngspice ended with "timestep too small"; it counts as unmet. All figures
 are on the schematic: no layout is drawn yet.
@@ -74,8 +68,7 @@ are on the schematic: no layout is drawn yet.
 | flow_setup_slack, flow_hold_slack, flow_route_violations | 0 | - | no flow yet | - | - | - | pending |
 | column_read_access (niptide_column) | at most 5 ns | - | column not drawn | - | - | - | pending |
 
-The project's own rows are given in the table below, from the same run
-except the rail rows without the array, which are from the run of 6a8df7e.
+The project's own rows from the same run are given in the table below.
 
 | Own row | Limit | Figure | State |
 |---------|-------|--------|-------|
@@ -87,9 +80,9 @@ except the rail rows without the array, which are from the run of 6a8df7e.
 | bias_startup (five corners) | at most 40 us | 10.1 to 28.9 us | met |
 | input_hold (ss) | 0 | 0 | met |
 
-The run took 59.7 minutes against the 60 minute target, 13 minutes less
-than the run of 6a8df7e, but a retention run still takes up to 15 minutes of
-CPU against the 12 minute aim, so the CPU budget stands open in
+The run took 55.8 minutes against the 60 minute target, against 72.7
+minutes for 6a8df7e, but a retention run still takes over 13 minutes of CPU
+against the 12 minute aim, so the CPU budget stands open in
 `signoff/pending` (doc/cpu.rst, section 6).
 
 ## 3 Use
