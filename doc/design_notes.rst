@@ -993,6 +993,50 @@ its fix. Figures name the run that made them.
    standby bench's from 50 ns to 200 ns (4,431 points against 4,886,
    0.116351 uA against 0.116361 uA).
 
+4.27 Open: a retention run still takes more than 12 minutes of CPU
+   The retention run at tt_1p20V_27C deep 0 (`signoff sim` on the tree of
+   80d9f36) took 853 s of CPU: 7,581 accepted and 1,247 rejected time
+   points, 36,048 Newton iterations (4.1 a point), and 753 s of it loading
+   the devices, against 36 s factoring under KLU. Loading is the kit's PSP
+   models evaluated for 3,628 transistors every iteration, so the CPU
+   follows the iterations and nothing else of note. The accepted points of
+   a copy of that deck that also saved its time vector fall as follows.
+
+   ===========================================  ===============  ======
+   Part of the run                              Simulated time   Points
+   ===========================================  ===============  ======
+   reset and the two writes                     0 to 110 ns      450
+   entry: ramp, trip and 18 settle cycles       110 to 700 ns    2,392
+   hold, clock stopped                          0.7 to 3.1 us    141
+   wake, three cycles                           3.10 to 3.16 us  545
+   read-back of all 32 words                    3.16 to 3.84 us  4,053
+   ===========================================  ===============  ======
+
+   A read cycle of the read-back costs about 120 points: 62 in the 3 ns
+   after the rising edge, where the word line, the bit lines and the sense
+   amplifiers switch, and 45 after the falling edge, where the address
+   changes and the precharge returns. An idle cycle of the entry costs
+   about 60, of which about 32 follow the four corners of the clock pulse
+   and the four breakpoints of the edge train (section 4.22). Neither can
+   go without a check going too: the read-back reads every bit of the
+   array, and the edge train keeps the clock edges of the entry counter
+   from stopping the run (section 4.26).
+
+   Newton's tolerance on the branch currents of the sources was tried,
+   because every pin source carries a gate current near 10 pA against
+   abstol = 1e-11: with abstol at 1e-10 and 1e-9 in the deck's option
+   line the same run took 859 s and 832 s, with 35,788 and 35,628
+   iterations, no bit error and the same smallest sense split (283.57 and
+   283.58 mV against 283.587 mV), so the iterations are set by the node
+   voltages, and the option was not taken. ngspice's OSDI interface gives
+   the kit's devices no convergence test of their own (read in the ngspice
+   sources of the look-ups), so only the node voltages and the sources'
+   branch currents are tested.
+
+   Every retention run therefore stays over the 12 minute aim for one run
+   (13.4 to 14.9 minutes in the clean-clone CI runs so far), and stands in
+   the pending list under cpu_budget.
+
 5 Sequencer
 ===========
 

@@ -192,7 +192,7 @@ and the bench, corner and figure that cover it.
      - low
      - The replica current follows VDD, not the load, and the crossings ran load 0 only.
      - Checked, no change: make crossings runs ff and fs at 1.08 V and 70 C with the array, with typical and wcs passives, at both levels (Niptide block benches at crossings).
-     - make crossings commands at 09d44d7, 22 rail cases: 3.3 to 29.2 mV, all met; closest ff at 1.08 V, 70 C, 0.60 V with the array, 29.2 mV with wcs and 27.6 mV with typical passives (pending list, crossing_margin)
+     - make crossings on the tree of 80d9f36, 22 rail cases: 3.3 to 29.2 mV, all met, the figures of the run at 09d44d7 again; closest ff at 1.08 V, 70 C, 0.60 V with the array, 29.2 mV with wcs and 27.6 mV with typical passives (pending list, crossing_margin)
    * - CR4
      - medium
      - Active current 99.5 uA on a mild pattern; every address and din bit toggling was estimated at 115 to 120 uA.
