@@ -20,6 +20,7 @@ Xtrip  trip_y trip vdd 0 sg13g2_inv_1
 .csparam load   = {load}
 .csparam vsup   = {vdd}
 .csparam tmax   = 200n
+.csparam derived = 0
 
 .include common/rail_measure.inc
 

@@ -1037,6 +1037,38 @@ its fix. Figures name the run that made them.
    (13.4 to 14.9 minutes in the clean-clone CI runs so far), and stands in
    the pending list under cpu_budget.
 
+4.28 The mismatch samples on the sequencer's edges derived from the trip
+   A rail run without the array spends nearly all of its CPU on the 676
+   transistors of the sequencer netlist, clocked through the entry, while
+   the mismatch samples judge only the offsets of the regulator and the
+   entry comparator. In the clean-clone CI run of 94f9153 the 60 samples of
+   rail_settling_mismatch took 3,459 s of CPU, 42 to 77 s each.
+
+   benches/rail_mismatch.sp is the rail bench with the sequencer replaced
+   by sources that give the rail's inputs (lvl, hdr_n, drop, psw_n) the
+   sequencer's edges, read off the rail bench at tt_1p20V_27C; at the trip
+   stop the measure sets drop to fall 0.32 ns after the third clock edge
+   that follows the trip, and psw_n to rise 16 edges later
+   (benches/common/rail_measure.inc). The trip is loaded by the
+   synchroniser's flop and the inverter of the rail bench. Cut to the rail
+   alone, with no host clock and no edge train, the deck tripped at
+   tt_1p20V_27C deep 0 at 225.8 ns with VDDA at 0.8024 V, where the rail
+   bench trips at 229.6 ns at 0.7932 V, because the comparator's decision
+   moves with the time steps through the ramp: the same deck with the host
+   clock and the edge train as spare sources, and nothing else changed,
+   tripped at 229.0 ns at 0.7943 V. The deck therefore keeps the host pins,
+   the clock and every breakpoint train of the rail bench.
+
+   Over the 60 samples (`signoff sim` of the bench on the tree of this
+   change) each settling error is within 0.13 mV of the same sample in the
+   CI run of 94f9153, and mean plus three sigma is 18.81, 24.90 and 18.12 mV
+   at 0.80 V and 12.67, 10.60 and 13.36 mV at 0.60 V (tt, ss, ff), against
+   18.82, 24.89, 18.12, 12.66, 10.63 and 13.36 mV. The 60 runs took 239 s of
+   CPU in all, against 3,459 s. The nominal runs give 10.239 mV at tt deep
+   0 (10.2246 mV with the sequencer) and 8.2123 mV at deep 1 (8.2175 mV).
+   The rail bench is unchanged (10.2246 mV at tt deep 0), and keeps the
+   sequencer netlist for rail_settling and rail_level at every corner.
+
 5 Sequencer
 ===========
 
