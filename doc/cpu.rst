@@ -27,8 +27,8 @@ retention_ic.inc) instead of .ic lines, which made each operating-point
 iteration five times dearer (section 4.16). The operating point of a
 whole-macro run now takes 7 to 13 s of CPU, against 60 to 105 s before.
 
-The rail and rail_timeout benches keep Sparse and take gmin stepping in
-their own option line, with a 10 kOhm pull on every cell that fades out
+The rail, rail_timeout and rail_mismatch benches keep Sparse and take gmin
+stepping in their own option line, with a 10 kOhm pull on every cell that fades out
 (design notes, section 3.20), because KLU failed their operating point at ss
 and fs. With the array they save every cell node and find the smallest
 stored difference after the run, because behavioural sources that found it
@@ -50,8 +50,8 @@ retention, wake                   50 ns         the clock-stopped hold is steppe
                                                 as the rail bench's (design notes,
                                                 sections 4.24 and 4.26)
 standby                           200 ns        the same, with a 30 us hold
-rail, rail_timeout                200 ns        breakpoint train from the ramp to the
-                                                trip; the run ends its clock one cycle
+rail, rail_timeout,               200 ns        breakpoint train from the ramp to the
+rail_mismatch                                   trip; the run ends its clock one cycle
                                                 after RETAIN (section 5)
 startup                           20 ns
 retention clock                   0.05 ns       resolves the crowbar current of clock edges
@@ -529,83 +529,69 @@ array took 12.3 minutes, so the rail minutes are now 25.
 6 Clean-clone CI run
 ====================
 
-The clean-clone CI run of the next commit, 40daece, which sets the pivot
-threshold only with the array, took 3,348 s in all (spec check 3,203 s,
-faults 142 s, about 392 minutes of CPU) and ended SIGNOFF OPEN on both
-configurations with rc 0: its 60 mismatch runs ran through with the figures
-of the CI run of 6a8df7e, and its retention runs took 807 to 868 s. The
-table below is from the run before it.
-
-The figures below are from one clean-clone CI run of commit e5b13a1 on this
+The figures below are from one clean-clone CI run of commit 4ce3795 on this
 machine: `git clone` of the repository, then `bash .ci/run` with an empty
-HOME. The run took 3,582 s in all, of which the spec check of niptide took
-3,434 s and the faults 146 s, with eight ngspice runs at a time on eight
-cores. It ended SIGNOFF FAIL on niptide: one of the 60 rail mismatch runs
-(tt deep 0, sample 5) stopped at the trip at 229.4 ns under the pivot
-threshold of 1e-5, which the next commit, 40daece, sets only with the array
-(design notes, section 4.25). Its runs without the array are therefore not
-those of 40daece; the table gives them for their CPU. CPU is ngspice's
-total analysis time of each run, read from its log.
+HOME. The run took 3,361 s in all (56.0 minutes), of which the spec check
+of niptide took 3,213 s and the faults 147 s, with eight ngspice runs at a
+time on eight cores, and ended SIGNOFF OPEN on both configurations with rc
+0. CPU is ngspice's total analysis time of each run, read from its log.
 
 =================================  ====  ===============  ============  ===========
 Runs                               Runs  CPU a run, s     CPU, s        Time points
 =================================  ====  ===============  ============  ===========
-retention, 5 corners, 2 levels     10    823 to 894       6,904         8,532 to
+retention, 5 corners, 2 levels     10    829 to 940       7,016         8,532 to
                                                                         10,594
-pattern, 5 corners and 10 samples  15    350 to 403       5,648         3,721 to
+pattern, 5 corners and 10 samples  15    351 to 396       5,587         3,721 to
                                                                         4,027
-rail with the array                10    263 to 426       3,282         2,636 to
+rail with the array                10    299 to 494       3,641         2,636 to
                                                                         3,913
-wake, 5 corners                    5     537 to 605       2,845         5,981 to
+wake, 5 corners                    5     503 to 552       2,643         5,981 to
                                                                         6,962
-rail without the array, mismatch   60    23 to 54         2,491         1,158 to
-                                                                        3,658
-standby, 5 corners                 5     325 to 371       1,770         3,815 to
+standby, 5 corners                 5     311 to 354       1,691         3,815 to
                                                                         4,732
-read, 5 corners                    5     119 to 128       611           1,269 to
+read, 5 corners                    5     140 to 152       723           1,269 to
                                                                         1,374
-rail_timeout                       10    52 to 63         575           4,072 to
+rail_timeout                       10    63 to 73         668           4,072 to
                                                                         4,618
-rail without the array, rail_level 10    38 to 52         433           2,526 to
+rail without the array, rail_level 10    40 to 63         495           2,526 to
 and rail_settling                                                       3,672
-active                             1     279              279           3,001
-retention clock                    1     276              276           33,302
-input_hold                         1     202              202           2,678
+active                             1     266              266           3,001
+retention clock                    1     265              265           33,302
+rail_mismatch, 60 samples          60    3 to 7           249           2,429 to
+                                                                        3,450
+input_hold                         1     207              207           2,678
 hold, loop, startup, sequencer     831   not read         not read      -
 =================================  ====  ===============  ============  ===========
 
-The runs whose CPU was read sum to about 25,300 s, 422 minutes of CPU,
-against 520 in the run of 6a8df7e (72.7 minutes) and 392 in that of 40daece (55.8 minutes). The changes behind the
-difference are in design notes, sections 4.24 to 4.26: the whole-macro
-entry staged on its own events (the window train from VDDA 100 mV above the
-level to 10 ns after the trip instead of 520 ns, and the entry clock ended
-one cycle after RETAIN, 30 to 39 of the 49 cycles at tt); sense windows held
-by a gated sine instead of a breakpoint every 25 ps; the wake and standby
-step limits raised in their clock-stopped holds; the rail bench's margin
-sources moved out of the matrix and its pivot threshold lowered with the
-array. Per run, read went from 140 to 150 s to 119 to 128 s, pattern from
-397 to 435 s to 350 to 403 s, wake from 651 to 675 s to 537 to 605 s,
-standby from 378 to 408 s to 325 to 371 s, retention from 956 to 1,091 s
-to 823 to 894 s, and the rail runs with the array from 288 to 738 s to 263
-to 426 s.
+The runs whose CPU was read sum to about 23,450 s, 391 minutes of CPU.
+The clean-clone CI run of the commit before, 94f9153, on the same day and
+machine, took 3,655 s (60.9 minutes: spec check 3,480 s, faults 172 s) with
+the same figures at the precision of the README's tables, and about 25,590
+s of CPU, of which its 60 rail mismatch samples on the sequencer netlist
+took 3,459 s (42 to 77 s each). Those samples now run the rail on the
+sequencer's edges derived from the trip (benches/rail_mismatch.sp; design
+notes, section 4.28), and each gives its settling error within 0.13 mV.
+The other runs of the two CI runs differ in CPU by up to about 10 % a run
+with the same time points, which is the spread of the machine. The
+clean-clone CI run of 40daece, with the decks of 94f9153, took 55.8
+minutes, so one commit gives 56 to 61 minutes from one day to another.
 
-Two of the ten retention runs stopped in the read-back, where the sense
-amplifiers fire (sf deep 0 at 3.36199 us, ss deep 1 at 3.26238 us); every
-other whole-macro run ran through. Every retention run still exceeds the 12
-minute aim for one run. The bench minutes in signoff/niptide.toml are at
-least twice the largest CPU of this run, rounded up.
+Every retention run still takes more than the 12 minute aim for one run,
+829 to 940 s here; design notes, section 4.27, gives where its CPU goes.
+Two of the ten stop in the read-back, where the sense amplifiers fire (sf
+deep 0 at 3.36199 us, ss deep 1 at 3.26238 us), as in every CI run since
+e5b13a1; every other whole-macro run ran through. The bench minutes in
+signoff/niptide.toml are at least twice the largest CPU of this run,
+rounded up.
 
-The single retention-clock and input-hold runs now start first among the
-own rows, so that the 60 short mismatch runs end the spec check; in the run
-of 6a8df7e those two runs had held two cores for the last 3.5 minutes while
-the rest stood idle.
+The order of the runs, read from the times of their logs: the read and
+retention runs start at once and the retention runs end at 26 minutes; the
+rail, loop, hold, wake, standby, active and pattern runs follow, the last
+pattern run ending at 53 minutes; the single retention-clock and input-hold
+runs, the 60 mismatch samples (48.5 to 50.8 minutes), the time-out cases
+and the start-up runs end the spec check, and the faults take the last
+2.5 minutes. Eight ngspice runs were on the machine through nearly all of
+the spec check.
 
-An earlier clean-clone CI run of 1d5725a, with sense windows through the
-retention read-back, was stopped by hand after 56 minutes, once its
-retention, rail, wake, standby, active and pattern runs had ended: all ten
-retention runs read back with no bit error, at 873 to 1,015 s of CPU and
-10,409 to 12,968 time points, and the run was on course for about 65
-minutes (design notes, section 4.24).
-
-The faults check passed in 146 s: under sense_stage_dropped read_access
+The faults check passed in 147 s: under sense_stage_dropped read_access
 failed, and under swapped_level_taps rail_level failed.

@@ -107,12 +107,12 @@ high for 16 more cycles, then VDDP is switched off. The clock may stop 49
 cycles after E. While iso is high the periphery clock is gated, so the
 periphery rests precharged through entry and wake. In retention the clock
 of the always-on logic is held too, so a clk left running adds at most
-0.1 uA to the retention current (-0.0008 uA at ff in the CI run of e5b13a1,
+0.1 uA to the retention current (-0.0008 uA at ff in the CI run of 4ce3795,
 under 0.001 uA at every corner with `signoff sim` of the retention_clock bench).
 
 After power-up, ret must not be sampled high until 40 us after iref is
 applied, so that the regulator bias has settled (28.9 us at 16 nA, ss,
-1.08 V, 0 C, startup bench in the CI run of e5b13a1).
+1.08 V, 0 C, startup bench in the CI run of 4ce3795).
 
 3.3 Wake
 --------
@@ -126,7 +126,7 @@ W+3.
 =================
 
 The table below gives each characteristic with its limit and the simulated
-range over the corners, from the clean-clone CI run of commit 40daece on
+range over the corners, from the clean-clone CI run of commit 4ce3795 on
 the schematic (no layout is drawn yet).
 
 =====================================  ===============  ==========================  =================

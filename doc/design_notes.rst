@@ -1034,8 +1034,8 @@ its fix. Figures name the run that made them.
    branch currents are tested.
 
    Every retention run therefore stays over the 12 minute aim for one run
-   (13.4 to 14.9 minutes in the clean-clone CI runs so far), and stands in
-   the pending list under cpu_budget.
+   (794 to 940 s of CPU in the clean-clone CI runs of e5b13a1 to 4ce3795),
+   and stands in the pending list under cpu_budget.
 
 4.28 The mismatch samples on the sequencer's edges derived from the trip
    A rail run without the array spends nearly all of its CPU on the 676
@@ -1068,6 +1068,11 @@ its fix. Figures name the run that made them.
    0 (10.2246 mV with the sequencer) and 8.2123 mV at deep 1 (8.2175 mV).
    The rail bench is unchanged (10.2246 mV at tt deep 0), and keeps the
    sequencer netlist for rail_settling and rail_level at every corner.
+
+   In the clean-clone CI run of 4ce3795 the 60 samples took 3 to 7 s of CPU
+   each, 249 s in all, with the figures above, and the whole run took 56.0
+   minutes, against 60.9 minutes for the run of 94f9153 the same day
+   (CPU budget, section 6).
 
 5 Sequencer
 ===========

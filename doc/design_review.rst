@@ -118,7 +118,7 @@ figure that cover it.
      - high
      - Whole-macro runs stopped with "timestep too small" or passed their minutes at the warm and slow corners.
      - Partly fixed: the sign-off options add the kit's relaxed abstol and vntol, the whole-macro benches run under KLU from a pulled start, and breakpoint trains hold the step short where latches regenerate (design notes, section 4.22). The stops are Newton failures after which ngspice restarts from the failed iterate, which the kit's OSDI devices read without any step limit (section 4.4); that mechanism is not cured, only kept out of the events that the trains cover.
-     - CI run of e5b13a1: every read, pattern (samples included), wake, standby and active run runs through, and eight of ten retention runs; retention at sf deep 0 and ss deep 1 stops in the read-back, which all ten passed with sense windows in the CI run of 1d5725a at a quarter more time points (pending list; design notes, section 4.24); CPU budget, section 6
+     - CI runs of e5b13a1 to 4ce3795: every read, pattern (samples included), wake, standby and active run runs through, and eight of ten retention runs; retention at sf deep 0 and ss deep 1 stops in the read-back, which all ten passed with sense windows in the CI run of 1d5725a at a quarter more time points (pending list; design notes, section 4.24); CPU budget, section 6
    * - LR2
      - high
      - Rail error 11 to 122 mV: the Miller capacitor dragged the pass gate with the ramp against a 450 kOhm replica whose current followed neither divider nor array.
@@ -138,7 +138,7 @@ figure that cover it.
      - medium
      - The rail bench stood in a switch with its bulk on vdd and 200 fF of VDDP, so VDDP and the bitlines stayed up.
      - Fixed: the rail and loop benches load the rail with the macro's own switch, periphery and array from one generated include.
-     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV (CI run of f0ccbf2; 23.1 mV in the CI runs of 6a8df7e and e5b13a1)
+     - rail bench at ff_1p32V_70C deep 1 load 1: VDDP 7.0 mV at 50 us (0.378 V with the old bench), error 13.8 mV (CI run of f0ccbf2; 23.1 mV in the CI runs of 6a8df7e to 4ce3795)
    * - LR6
      - medium
      - Four always-on flip-flops clocked at 50 MHz in retention would draw about 5 uA if the host left clk running.
@@ -182,7 +182,7 @@ and the bench, corner and figure that cover it.
      - high
      - Ten seeds of the rail bench at tt, 0.80 V, no load gave a largest error of 5.3 to 31.7 mV from 1 us, mean plus three sigma about 39 mV, set by the entry comparator's offset, which counts twice at the rail.
      - Fixed: the rail error budget is in design notes, section 3.14. The comparator has a 24 um / 1 um PMOS pair and a 4 um / 4 um NMOS mirror, whose current flows only while drop is high, on a six-unit rppd divider (section 3.15).
-     - rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met); 40 seeds at tt: 17.2 mV (39 seeds) and 13.7 mV; ten samples at tt, 0.80 V, with the array, outside CI: 14.3 mV (design notes, section 3.20)
+     - rail_settling_mismatch, ten samples, no load, mean plus three sigma: 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V at tt, ss and ff (met; CI run of 4ce3795, on the sequencer's edges derived from the trip, each sample within 0.13 mV of the sequencer netlist, design notes, section 4.28); 40 seeds at tt: 17.2 mV (39 seeds) and 13.7 mV; ten samples at tt, 0.80 V, with the array, outside CI: 14.3 mV (design notes, section 3.20)
    * - CR2
      - high
      - The rail bench held drop for 660 ns and raised psw_n at 1 us, while the sequencer ends drop on the third clock edge after the trip.
@@ -207,12 +207,12 @@ and the bench, corner and figure that cover it.
      - high
      - The clean-clone CI run took 85 to 94 minutes on eight cores and none of the ten retention runs gave a figure.
      - Partly fixed: KLU with gmin stepping and a fading pulled start for the whole-macro benches (CPU budget, section 1), larger step limits where the clock is stopped, breakpoint trains where latches regenerate (design notes, section 4.22), a cheaper rail bench (section 3.20), the whole-macro entry staged on its own events and sense windows held by a gated sine (section 4.24), the rail bench's margin out of the matrix and a lower pivot threshold with the array (section 4.25).
-     - clean-clone CI run of 40daece: 55.8 minutes on 8 cores, about 392 minutes of CPU against 520, SIGNOFF OPEN (CPU budget, section 6; the run of e5b13a1 took 59.7 minutes and failed on one rail mismatch stop, section 4.25); eight of ten retention runs read back with no bit error in 823 to 894 s of CPU, over the 12 minute aim, and sf deep 0 and ss deep 1 stop in the read-back (pending list, cpu_budget and retention_bit_errors)
+     - clean-clone CI run of 4ce3795: 56.0 minutes on 8 cores, about 391 minutes of CPU, SIGNOFF OPEN, with the rail mismatch samples on derived entry edges (design notes, section 4.28); the run of 94f9153 the same day took 60.9 minutes, that of 40daece 55.8 and that of 6a8df7e 72.7 (CPU budget, section 6); eight of ten retention runs read back with no bit error in 829 to 940 s of CPU, over the 12 minute aim (design notes, section 4.27), and sf deep 0 and ss deep 1 stop in the read-back (pending list, cpu_budget and retention_bit_errors)
    * - CR7
      - high
      - The entry comparator took 60 to 90 ns to decide, VDDA ran on under the level meanwhile, and two whole-macro stops fell on its slow edge into the trip latch.
      - Fixed: the comparator's output node is held at an inverter threshold by 75 kOhm of feedback, so the current difference crosses a chain of three inverters at zero in nanoseconds, and the decision delay is part of the budget (sections 3.14 and 3.15). The entry in whole-macro runs is stepped at least every nanosecond (section 4.22).
-     - rail bench at tt, 40 seeds a level, no load: 1 stop at 0.80 V (seed 16, at the trip), none at 0.60 V; CI run of e5b13a1: every retention, standby and wake run passes the entry trip, and the only stops are in read-backs
+     - rail bench at tt, 40 seeds a level, no load: 1 stop at 0.80 V (seed 16, at the trip), none at 0.60 V; CI runs of e5b13a1 to 4ce3795: every retention, standby and wake run passes the entry trip, and the only stops are in read-backs
    * - CR8
      - low
      - The always-on clock gate is a loop of three gates, which Verilator's lint and static timing report as a combinational loop in a clock path.
@@ -222,12 +222,9 @@ and the bench, corner and figure that cover it.
 5 Run
 =====
 
-The figures are from the clean-clone CI run of commit e5b13a1 on this
-machine (`bash .ci/run` with an empty HOME, 3,582 s in all, 3,434 s for the
+The figures are from the clean-clone CI run of commit 4ce3795 on this
+machine (`bash .ci/run` with an empty HOME, 3,361 s in all, 3,213 s for the
 spec check on eight cores), read from its report and from each run's log,
-except the rail rows without the array, which are from the clean-clone CI
-run of 6a8df7e (4,364 s in all), whose decks the next commit, 40daece, runs
-again (design notes, section 4.25),
 except the first-entry, crossing and stop-rate runs, which are from
 `make startup`, the commands of `make crossings` and `signoff sim` as named
 in each row. Sections 1 to 3 give the figures of earlier runs where a row

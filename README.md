@@ -41,9 +41,9 @@ replica of 32 pass devices, so the OTA takes over near its working point.
 
 ## 2 Results
 
-Figures are from the clean-clone CI run of commit 40daece on this machine
+Figures are from the clean-clone CI run of commit 4ce3795 on this machine
 (`bash .ci/run` with an empty HOME, eight runs at a time on eight cores,
-55.8 minutes in all, ending SIGNOFF OPEN on both configurations). Every row of the locked limits is listed; a row that is not
+56.0 minutes in all, ending SIGNOFF OPEN on both configurations). Every row of the locked limits is listed; a row that is not
 met stands in `signoff/pending` with its reason. "stop" is a run that
 ngspice ended with "timestep too small"; it counts as unmet. All figures
 are on the schematic: no layout is drawn yet.
@@ -72,7 +72,7 @@ The project's own rows from the same run are given in the table below.
 
 | Own row | Limit | Figure | State |
 |---------|-------|--------|-------|
-| rail_settling_mismatch (10 samples, no load, mean plus 3 sigma) | at most 30 mV | 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V (tt, ss, ff) | met |
+| rail_settling_mismatch (10 samples, no load, mean plus 3 sigma; rail on the sequencer's edges derived from the trip) | at most 30 mV | 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V (tt, ss, ff) | met |
 | rail_settling_timeout (no load, five corners) | at most 30 mV | 4.4 to 18.1 mV | met |
 | rail_level (settled level, no load, five corners) | within 30 mV | -1.8 to 0.6 mV | met |
 | wake_bit_errors | 0 | 0 at every corner | met |
@@ -80,10 +80,14 @@ The project's own rows from the same run are given in the table below.
 | bias_startup (five corners) | at most 40 us | 10.1 to 28.9 us | met |
 | input_hold (ss) | 0 | 0 | met |
 
-The run took 55.8 minutes against the 60 minute target, against 72.7
-minutes for 6a8df7e, but a retention run still takes over 13 minutes of CPU
-against the 12 minute aim, so the CPU budget stands open in
-`signoff/pending` (doc/cpu.rst, section 6).
+The run took 56.0 minutes against the 60 minute target. The run of 94f9153
+the same day took 60.9 minutes, with the same figures at the precision of
+the tables, while its 60 rail mismatch samples ran the sequencer netlist;
+they now run the rail on the sequencer's edges derived from the trip, at 249
+s of CPU in all against 3,459 s (Niptide design notes, section 4.28). A
+retention run still takes 14 to 16 minutes of CPU against the 12 minute aim,
+so the CPU budget stands open in `signoff/pending` (Niptide simulation CPU
+budget, section 6).
 
 ## 3 Use
 
