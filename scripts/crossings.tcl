@@ -8,14 +8,17 @@ set samples 40
 set jobs    2
 
 set benches {
-    rail {--samples 0 --at deep=0,1 --at load=LOADS}
-    loop {--samples 0 --at deep=0,1 --at load=0}
-    hold {--samples SAMPLES}
+    rail       {--samples 0 --at deep=0,1 --at load=LOADS}
+    loop       {--samples 0 --at deep=0,1 --at load=0}
+    hold       {--samples SAMPLES}
+    rail_macro {--samples 0 --at deep=0,1}
 }
 
-# The hand-off current follows VDD while the load does not, so the fast
-# corners at low supply and hot also run the rail with the full array.
+# The array's leakage is largest at fast and hot, so those crossings also
+# run the rail with the full array, and the whole macro with the host
+# clocking every entry cycle.
 set full_load {ff_1p08V_70C_typ ff_1p08V_70C_wcs fs_1p08V_70C_typ fs_1p08V_70C_wcs}
+set whole_macro [concat $full_load ff_1p32V_70C_wcs]
 
 # ----------------------------------------------------------------------------
 # Crossings from the configuration
@@ -78,6 +81,9 @@ foreach corner [read_corners $config] {
     puts "== [header $corner]"
 
     foreach {bench options} $benches {
+        if {$bench eq "rail_macro" && $name ni $whole_macro} {
+            continue
+        }
         set loads 0
         if {$name in $full_load} {
             set loads 0,1

@@ -28,8 +28,9 @@ set clock_10_90  1.0e-9
 
 proc program_start {{transition ""} {hold ""}} {
     global program state clock_time memory reads hold_window dout marks
-    global edge clock_edge input_edge input_after
+    global edge clock_edge input_edge input_after driver
     if {$transition eq ""} { set transition $edge }
+    set driver resistor
     set clock_edge $transition
     set input_edge $edge
     set input_after $hold
@@ -95,6 +96,14 @@ proc require_full_swing {bench} {
                 $bench $time $data $prior]
         }
     }
+}
+
+# Pin drivers of the program: resistor (500 Ohm from an ideal source, the
+# default) or buffer (an sg13g2_buf_2 on VDD, as a host chip drives them).
+proc pin_drivers {kind} {
+    global driver
+    if {$kind ni {resistor buffer}} { error "pin drivers: no kind $kind" }
+    set driver $kind
 }
 
 proc clock_stop {duration} {
@@ -280,9 +289,13 @@ proc entry_sources {out trains} {
 }
 
 proc write_stimulus {path title trains {invert_by_deep 0} {sense_period 200e-12}} {
-    global sources reads program clock_time hold_window period marks
+    global sources reads program clock_time hold_window period marks driver
     set out [open_generated $path $title]
-    puts $out "* pin drivers, 500 Ohm source impedance"
+    if {$driver eq "buffer"} {
+        puts $out "* pin drivers, sg13g2_buf_2 on VDD"
+    } else {
+        puts $out "* pin drivers, 500 Ohm source impedance"
+    }
     set staged [expr {[llength [entry_timing]] > 0}]
     foreach pin $sources {
         set return [expr {$pin eq "clk" && $staged ? "clk_entry" : "0"}]
@@ -291,7 +304,11 @@ proc write_stimulus {path title trains {invert_by_deep 0} {sense_period 200e-12}
             puts $out "+ [time_text $time] $level"
         }
         puts $out "+ )"
-        puts $out "R$pin ${pin}_drive $pin 500"
+        if {$driver eq "buffer"} {
+            puts $out "X$pin $pin ${pin}_drive vdd 0 sg13g2_buf_2"
+        } else {
+            puts $out "R$pin ${pin}_drive $pin 500"
+        }
     }
     puts $out ""
 
@@ -484,6 +501,18 @@ clock_stop 30e-6
 edge en 0 ret 1
 write_stimulus $outdir/standby.inc "Deep retention standby stimulus" {edges entry}
 
+# rail_macro: entry from the active state with the array holding the
+# checkerboard (checkerboard_ic.inc); the host clocks the 49 entry cycles
+# that the datasheet asks for, the earliest point at which it may stop clk,
+# through kit buffers. The bench sets its own end, 60 us after the edge that
+# samples ret.
+program_start
+pin_drivers buffer
+idle 3
+edge en 0 ret 1
+entry_cycles 49
+write_stimulus $outdir/rail_macro.inc "Whole-macro rail entry stimulus" {edges entry}
+
 # active: alternating write and read at 50 MHz, in three windows of four
 # cycles. In the first the read repeats the address just written and din
 # changes on writes only. In the other two every address bit toggles on every
@@ -566,6 +595,19 @@ for {set row 0} {$row < 16} {incr row} {
         set cell xdut.xarr.xr${row}c${col}
         pull_line $out Bq_r${row}c${col} $cell.q 0
         pull_line $out Bqb_r${row}c${col} $cell.qb 1
+    }
+}
+close $out
+
+# Checkerboard of the whole-macro rail bench at both levels, q high where
+# row plus column is even, as in the rail bench's retention load.
+set out [open_generated $outdir/checkerboard_ic.inc "Checkerboard state of the array"]
+for {set row 0} {$row < 16} {incr row} {
+    for {set col 0} {$col < 16} {incr col} {
+        set bit [expr {($row + $col + 1) & 1}]
+        set cell xdut.xarr.xr${row}c${col}
+        pull_line $out Bq_r${row}c${col} $cell.q $bit
+        pull_line $out Bqb_r${row}c${col} $cell.qb [expr {1 - $bit}]
     }
 }
 close $out

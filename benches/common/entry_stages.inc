@@ -17,7 +17,9 @@
 *                                 the next clock edge, because in RETAIN the
 *                                 always-on clock gate holds the sequencer's
 *                                 clock already
-* An event that never comes leaves its sources as written.
+* An event that never comes leaves its sources as written. A bench that sets
+* the variable entry_clock_kept keeps every entry cycle, as a host that
+* clocks them all does.
 
 .control
 let vopen  = entry_level + 0.1
@@ -52,12 +54,15 @@ end
 let tnow = time[length(time)-1]
 if tnow < tstop
   let tretain = tnow
-  let nclock = ceil((tretain - tentry_clock)/tperiod) + 1
+  let nclock = nentry
+  if $?entry_clock_kept = 0
+    let nclock = ceil((tretain - tentry_clock)/tperiod) + 1
+    let clock_high = tperiod/2 - tclock_edge
+    let tedge = tentry_clock + 0.25n
+    alter @vclkentry[pulse] = [ 0 $&vsup $&tentry_clock $&tclock_edge $&tclock_edge $&clock_high $&tperiod $&nclock ]
+    alter @vedgeentry[pulse] = [ 0 1m $&tedge 0.25n 0.25n 0.25n $&tperiod $&nclock ]
+  end
   let tclock_end = tentry_clock + (nclock - 1)*tperiod
-  let clock_high = tperiod/2 - tclock_edge
-  let tedge = tentry_clock + 0.25n
-  alter @vclkentry[pulse] = [ 0 $&vsup $&tentry_clock $&tclock_edge $&tclock_edge $&clock_high $&tperiod $&nclock ]
-  alter @vedgeentry[pulse] = [ 0 1m $&tedge 0.25n 0.25n 0.25n $&tperiod $&nclock ]
   delete all
   resume
 end
