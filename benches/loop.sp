@@ -28,7 +28,7 @@ Xheader  vddr vdda hdr_n                                rail_header
 Xpass    vddr vdda gate                                 pass_device
 Xota     vddr 0 gate fbin vref iref tail                ota
 Xdivider vdda 0 vddr fbdiv lvl                          reg_divider
-Xaid     vddr 0 gate drop lvl                           handoff_aid
+Xaid     vddr 0 vdda gate drop lvl                      handoff_aid
 Xcomp    vddr 0 vdda vref drop lvl trip en nbias        entry_comparator
 Xsink    vdda 0 en nbias                                entry_sink
 
