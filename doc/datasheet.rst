@@ -10,7 +10,7 @@ Niptide is a 256-bit single-port 6T SRAM macro on IHP SG13G2, organised as
 to 1.32 V over 0 to 70 C. Between accesses the array rail VDDA can be held
 at a retention level of 0.80 V or 0.60 V by an on-macro regulator while the
 periphery rail VDDP is switched off, and the macro returns to full speed
-within 100 ns.
+within 100 ns at a 50 MHz clock.
 
 2 Pins
 ======
@@ -21,7 +21,9 @@ VDDP is on.
 =========  =========  ======  ====================================================
 Pin        Direction  Domain  Function
 =========  =========  ======  ====================================================
-clk        input      VDD     clock, rising edge, 50 MHz nominal
+clk        input      VDD     clock, rising edge, 50 MHz in every bench; a wake
+                              takes about four periods plus the access time, so
+                              the 100 ns wake holds at 50 MHz
 rst_n      input      VDD     asynchronous reset, active low; the macro then wakes
 en         input      VDDP    access enable, sampled on clk while ready is high
 we         input      VDDP    write when high, read when low
@@ -129,21 +131,21 @@ The table below gives each characteristic with its limit and the simulated
 range over the corners, from the clean-clone CI run of commit 4ce3795 on
 the schematic (no layout is drawn yet).
 
-=====================================  ===============  ==========================  =================
-Characteristic                         Limit            Simulated                   Corners
-=====================================  ===============  ==========================  =================
-clk rise to dout (read access)         at most 5 ns     1.54 to 3.16 ns             all five
-wake request to first correct read     at most 100 ns   80.6 to 82.2 ns             all five
-deep-retention current (0.60 V)        at most 0.6 uA   0.085 to 0.435 uA           all five
-active current, write and read 50 MHz  at most 100 uA   92.1 uA                     tt
-bitcell hold margin at 0.50 V          at least 30 mV   173.2 mV or more (3 sigma)  ss ff, 0 and 70 C
-rail settling error from 1 us          at most 30 mV    1.4 to 23.1 mV              all five
-rail settling error, mismatch          at most 30 mV    24.9 mV or less (3 sigma)   tt ss ff
-regulator phase margin                 at least 50 deg  64.1 to 79.8 deg            all five
-entry, drop to trip                    --               109 to 404 ns               all five
-clock added in retention, 50 MHz       at most 0.1 uA   -0.0008 uA                  ff
-bias settling from iref = 0            at most 40 us    10.1 to 28.9 us             all five
-=====================================  ===============  ==========================  =================
+============================================  ===============  ==========================  =================
+Characteristic                                Limit            Simulated                   Corners
+============================================  ===============  ==========================  =================
+clk rise to dout (read access)                at most 5 ns     1.54 to 3.16 ns             all five
+wake request to first correct read, 50 MHz    at most 100 ns   80.6 to 82.2 ns             all five
+deep-retention current (0.60 V)               at most 0.6 uA   0.085 to 0.435 uA           all five
+active current, write and read 50 MHz         at most 100 uA   92.1 uA                     tt
+bitcell hold margin at 0.50 V                 at least 30 mV   173.2 mV or more (3 sigma)  ss ff, 0 and 70 C
+rail settling error from 1 us                 at most 30 mV    1.4 to 23.1 mV              all five
+rail settling error, mismatch                 at most 30 mV    24.9 mV or less (3 sigma)   tt ss ff
+regulator phase margin                        at least 50 deg  64.1 to 79.8 deg            all five
+entry, drop to trip                           --               109 to 404 ns               all five
+clock added in retention, 50 MHz              at most 0.1 uA   -0.0008 uA                  ff
+bias settling from iref = 0                   at most 40 us    10.1 to 28.9 us             all five
+============================================  ===============  ==========================  =================
 
 Retention with the checkerboard read back after 2 us gave no bit error at
 every corner and level except sf at 0.80 V and ss at 0.60 V, whose runs

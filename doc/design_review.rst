@@ -163,7 +163,7 @@ figure that cover it.
 4 Review of the corners landing
 ===============================
 
-The review of the corners landing (CR1 to CR8) read the rail, comparator,
+The review of the corners landing (CR1 to CR8, with CR9 added later) read the rail, comparator,
 hand-off aid, OTA, divider, sequencer and benches of that tree, ran a
 clean-clone CI and ran the rail bench outside it. Each finding below has
 its failing case in short, its severity, what the design does about it now,
@@ -218,6 +218,11 @@ and the bench, corner and figure that cover it.
      - The always-on clock gate is a loop of three gates, which Verilator's lint and static timing report as a combinational loop in a clock path.
      - Open: the OpenROAD flow of the sequencer, which must name the loop break, is not written yet (pending list, flow).
      - none yet
+   * - CR9
+     - low
+     - The 100 ns wake named no clock, but takes about four clk periods plus the access time, so 40 MHz misses it.
+     - Fixed: README, datasheet and clk pin name 50 MHz.
+     - wake bench, 50 MHz: 80.6 to 82.2 ns
 
 5 Run
 =====

@@ -5,7 +5,8 @@ biosignal chip. It runs from 1.08 to 1.32 V over 0 to 70 C, with 16 rows of
 16 cells, a 2:1 column mux and 8-bit words. Between sampling bursts the array
 rail VDDA drops to a retention level of 0.80 V or 0.60 V, chosen by the pin
 `deep`, while the periphery rail VDDP is switched off. The macro returns to
-full speed within 100 ns. Its main figure is the deep-retention current.
+full speed within 100 ns at a 50 MHz clock. Its main figure is the
+deep-retention current.
 
 Both retention levels come from supply-voltage scaling: the cell's hold
 margin is found by Monte Carlo at the slow and fast corners, hot and cold,
