@@ -99,8 +99,10 @@ E, and an access registered on E completes. On E+1 the sequencer latches
 deep into lvl, raises iso, opens the rail header and raises drop and settle.
 The sink and the comparator's own divider discharge VDDA until the entry
 comparator trips at the level. While drop is high the pass gate is held by
-a replica of 32 pass devices carrying about 32 times the retention load, so
-the regulator takes over near its working point when drop falls. The
+a replica of 32 pass devices. A follower on VDDA sets the replica current
+from the level across an rhigh string, so the pass device is released at
+1.2 to 2.3 times the divider current whatever VDD, and the regulator takes
+over near its working point when drop falls. The
 latched trip turns off the sink and the comparator's divider at once, so
 VDDA is not drained if the clock stops early. The trip is synchronised on
 VDDP through two flip-flops and ends drop on the third clock edge after it,

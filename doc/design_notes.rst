@@ -516,6 +516,46 @@ its fix. Figures name the run that made them.
    mean plus three sigma 14.3 mV against 30 mV, with no stop, at 415 to
    584 s of CPU a run. The first comparator gave 33.5 mV there.
 
+3.21 Hand-off current followed VDD
+   The whole-macro bench with the host clocking all 49 entry cycles
+   (benches/rail_macro.sp) missed 30 mV at ff, 1.08 V, 70 C with wcs
+   passives at 0.60 V: 32.1 mV, VDDA 0.568 V 8.4 us after drop
+   (`signoff sim benches/crossings.toml rail_macro`, commit b397531), where
+   the rail bench gave 29.2 mV. Two effects add. The replica drew
+   (VDD - Vsg) over its rhigh string, so the pass device was released at
+   72 nA at 1.08 V and 93 nA at 1.32 V, against a load that does not follow
+   VDD: 48 nA in the divider, and 57 nA in the array while the bit lines
+   are high and 97.5 nA once they are below about 0.2 V, where the access
+   devices of the high nodes leak to them (operating points of the rail
+   blocks and of one cell at that corner). The clock edges after psw_n
+   drain VDDP, which stood at 0.60 V 1 us after drop, so the bit lines fell
+   while the loop was still making up the hand-off.
+
+   Raising the replica current 1.28 and 1.5 times with shorter strings gave
+   26.9 and 23.5 mV on that case, but raised the overshoot with no load at
+   ff_1p32V_70C_wcs, 0.80 V, from 13.2 to 21.0 and 26.5 mV, and at
+   tt_1p20V_27C from 10.2 to 16.9 and 21.6 mV, where mismatch adds about
+   9 mV. An NMOS follower on VDDA now sets the replica current to
+   (VDDA - Vgs) over the string. When drop falls VDDA stands at the level,
+   so the current follows the level and the divider's corner and
+   temperature, and changes 3 % from 1.08 to 1.32 V. The follower's Vgs,
+   which falls at fast and hot, adds a little of the array's trend. The
+   string gives 1.2 to 1.7 times the divider current at 0.80 V and 1.4 to
+   2.3 times at 0.60 V over the corners. At 0.60 V the trip lands 13 to
+   21 mV low at every corner, while at 0.80 V it lands only 6 to 7 mV low
+   at tt and ff, where a larger current overshoots. The level inverter of
+   the aid is gone, and the deep-retention current at ff_1p32V_70C is
+   0.431 uA against 0.435 uA (standby bench, `signoff sim`).
+
+   The failing case now gives 23.2 mV, and the whole-macro bench meets
+   30 mV at every fast and hot crossing, closest at ff, 1.32 V, 70 C with
+   wcs passives at 0.60 V, 26.1 mV (`make crossings` on the tree of
+   d3c9f75; Niptide block benches at crossings, section 2). At the
+   sign-off corners with no load the rail
+   bench gives 2.1 to 14.4 mV against 4.4 to 18.1 mV, and with the array
+   at ff_1p32V_70C, 0.60 V, 19.2 mV against 23.1 mV (`signoff sim`, commit
+   d3c9f75).
+
 4 Simulation
 ============
 

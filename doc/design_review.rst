@@ -39,7 +39,7 @@ row that is not met there stands in signoff/pending.
    * - DR4
      - high
      - When the sink stops, the pass gate sits at the OTA ceiling and a nanoamp OTA needs tens of microseconds to bring it down, so VDDA sags out of the band.
-     - While drop is high the hand-off aid holds the pass gate at a replica of 32 pass devices, about 10 kOhm, carrying about 32 times the load (LR2).
+     - While drop is high the hand-off aid holds the pass gate at a replica of 32 pass devices, about 10 kOhm, whose current a follower on VDDA sets from the level across rhigh (LR2, CR3).
      - rail bench to 50 us on the sequencer's entry, every corner, both levels and loads: largest error from 1 us 1.4 to 23.1 mV against 30 mV (row rail_settling, met)
    * - DR5
      - high
@@ -122,7 +122,7 @@ figure that cover it.
    * - LR2
      - high
      - Rail error 11 to 122 mV: the Miller capacitor dragged the pass gate with the ramp against a 450 kOhm replica whose current followed neither divider nor array.
-     - Fixed in part: a replica of 32 pass devices (2 um long) with (VDD - Vsg) over an rhigh string, switched onto the gate through a long transmission gate while drop is high, about 10 kOhm at the gate; the string is tapped by lvl. Its working point follows VDD, not the resistor corner or the load, which CR3 (section 4) checks at the low supply with the array.
+     - Fixed: a replica of 32 pass devices (2 um long), switched onto the gate through a long transmission gate while drop is high, about 10 kOhm at the gate. An NMOS follower on VDDA sets its current to (VDDA - Vgs) over an rhigh string tapped by lvl, so it follows the level and the divider's corner, not VDD (CR3, section 4).
      - rail bench, every corner, both levels and loads, to 50 us with the macro's periphery: 1.4 to 23.1 mV against 30 mV (worst ff_1p32V_70C deep 1 load 1); crossings at 1.08 V and 70 C with the array up to 29.2 mV (CR3)
    * - LR3
      - medium
@@ -190,9 +190,9 @@ and the bench, corner and figure that cover it.
      - rail bench on the sequencer, every corner, both levels and loads: 1.4 to 23.1 mV (worst ff_1p32V_70C, 0.60 V, array), row rail_settling met; rail_timeout, five corners, no load: 4.4 to 18.1 mV
    * - CR3
      - low
-     - The replica current follows VDD, not the load, and the crossings ran load 0 only.
-     - Checked, no change: make crossings runs ff and fs at 1.08 V and 70 C with the array, with typical and wcs passives, at both levels (Niptide block benches at crossings).
-     - make crossings on the tree of 80d9f36, 22 rail cases: 3.3 to 29.2 mV, all met, the figures of the run at 09d44d7 again; closest ff at 1.08 V, 70 C, 0.60 V with the array, 29.2 mV with wcs and 27.6 mV with typical passives (pending list, crossing_margin)
+     - Whole macro, clk to E+49, ff 1.08 V 70 C wcs, 0.60 V: 32.1 mV; the hand-off followed VDD.
+     - Fixed: hand-off current set from the level.
+     - make crossings, d3c9f75: whole macro at most 26.1 mV, rail 21.7 mV
    * - CR4
      - medium
      - Active current 99.5 uA on a mild pattern; every address and din bit toggling was estimated at 115 to 120 uA.

@@ -49,18 +49,19 @@ operating point.
 ===================  ====  =============  ==========  ===============  ============
 Run                  deep  iref at entry  Trip        Settling error   Level error
 ===================  ====  =============  ==========  ===============  ============
-entry at 29 us       0     0.232 V        131 ns      19.0 mV          0.5 mV
-entry at 29 us       1     0.232 V        284 ns      6.5 mV           0.6 mV
-entry at 10 us       0     0.148 V        137 ns      21.4 mV          0.5 mV
-entry at 10 us       1     0.148 V        289 ns      3.7 mV           0.5 mV
-rail bench           0     settled        130 ns      19.1 mV          0.5 mV
-rail bench           1     settled        284 ns      6.6 mV           0.6 mV
+entry at 29 us       0     0.232 V        127 ns      14.1 mV          0.6 mV
+entry at 29 us       1     0.232 V        312 ns      5.4 mV           0.6 mV
+entry at 10 us       0     0.148 V        128 ns      9.9 mV           0.7 mV
+entry at 10 us       1     0.148 V        317 ns      5.4 mV           0.5 mV
+rail bench           0     settled        127 ns      14.4 mV          0.5 mV
+rail bench           1     settled        312 ns      4.6 mV           0.6 mV
 ===================  ====  =============  ==========  ===============  ============
 
-At 29 us the entry agrees with the rail bench within 0.1 mV. The entry at
+At 29 us the entry agrees with the rail bench within 0.8 mV. The entry at
 10 us, with the bias still about 85 mV short, also meets the limit, so the
-40 us of bias_startup leaves margin at the slow corner. The figures at 29 us
-come from the second command of ``make startup``::
+40 us of bias_startup leaves margin at the slow corner. The figures of both
+sections are from ``make startup`` on the tree of commit d3c9f75. Those at
+29 us come from its second command::
 
    signoff sim benches/first_entry.toml first_entry -j 2 --corner ss_1p08V_0C \
        --samples 0 --at deep=0,1 --at tentry=29e-6 --out build/startup/entry

@@ -15,7 +15,9 @@ is a five-transistor OTA driving a PMOS pass device, with an rhigh
 divider that selects the level and carries the minimum load. Entry is made
 prompt by a current sink that an entry comparator, on its own low-resistance
 divider, stops at the level. Through the ramp the pass gate is held by a
-replica of 32 pass devices, so the OTA takes over near its working point.
+replica of 32 pass devices, whose current a follower sets from the rail's
+level across rhigh, not from VDD, so the OTA takes over near its working
+point.
 
 ## 1 Block diagram
 
@@ -113,7 +115,7 @@ CI (`.ci/run`) builds every netlist from source, runs `make test`, runs
 
 Two runs stay outside CI, with their results recorded in `doc/`:
 
-    make crossings   rail, loop and hold benches at the crossings of the ranges, the rail with the array at 1.08 V and 70 C too (Niptide block benches at crossings)
+    make crossings   rail, loop and hold benches at the crossings of the ranges, the rail with the array and the whole macro at the fast hot ones too (Niptide block benches at crossings)
     make startup     regulator bias start-up from iref = 0, then a first entry (Niptide regulator start-up)
 
 ## 4 Layout of the repository
