@@ -529,69 +529,59 @@ array took 12.3 minutes, so the rail minutes are now 25.
 6 Clean-clone CI run
 ====================
 
-The figures below are from one clean-clone CI run of commit 4ce3795 on this
+The figures below are from one clean-clone CI run of commit 9117bd6 on this
 machine: `git clone` of the repository, then `bash .ci/run` with an empty
-HOME. The run took 3,361 s in all (56.0 minutes), of which the spec check
-of niptide took 3,213 s and the faults 147 s, with eight ngspice runs at a
+HOME. The run took 4,369 s in all (72.8 minutes), of which the spec check
+of niptide took 4,138 s and the faults 230 s, with eight ngspice runs at a
 time on eight cores, and ended SIGNOFF OPEN on both configurations with rc
 0. CPU is ngspice's total analysis time of each run, read from its log.
 
-=================================  ====  ===============  ============  ===========
-Runs                               Runs  CPU a run, s     CPU, s        Time points
-=================================  ====  ===============  ============  ===========
-retention, 5 corners, 2 levels     10    829 to 940       7,016         8,532 to
-                                                                        10,594
-pattern, 5 corners and 10 samples  15    351 to 396       5,587         3,721 to
-                                                                        4,027
-rail with the array                10    299 to 494       3,641         2,636 to
-                                                                        3,913
-wake, 5 corners                    5     503 to 552       2,643         5,981 to
-                                                                        6,962
-standby, 5 corners                 5     311 to 354       1,691         3,815 to
-                                                                        4,732
-read, 5 corners                    5     140 to 152       723           1,269 to
-                                                                        1,374
-rail_timeout                       10    63 to 73         668           4,072 to
-                                                                        4,618
-rail without the array, rail_level 10    40 to 63         495           2,526 to
-and rail_settling                                                       3,672
-active                             1     266              266           3,001
-retention clock                    1     265              265           33,302
-rail_mismatch, 60 samples          60    3 to 7           249           2,429 to
-                                                                        3,450
-input_hold                         1     207              207           2,678
-hold, loop, startup, sequencer     831   not read         not read      -
-=================================  ====  ===============  ============  ===========
+=====================================  ====  ============  ======  ===============
+Runs                                   Runs  CPU a run, s  CPU, s  Time points
+=====================================  ====  ============  ======  ===============
+retention, 5 corners, 2 levels         10    1041 to 1291  9,074   8,526 to 10,614
+pattern, 5 corners and 10 samples      15    449 to 511    7,331   3,721 to 4,027
+rail with the array                    10    325 to 654    4,380   2,619 to 3,880
+wake, 5 corners                        5     641 to 739    3,392   6,079 to 6,993
+standby, 5 corners                     5     397 to 469    2,164   3,927 to 4,744
+rail_timeout                           10    81 to 96      892     4,080 to 4,608
+rail without the array                 10    57 to 89      713     2,544 to 3,655
+read, 5 corners                        5     132 to 149    699     1,269 to 1,374
+rail_mismatch, 60 samples              60    5 to 11       449     2,440 to 3,433
+retention clock                        1     393           393     33,302
+active                                 1     362           362     3,001
+input_hold                             1     296           296     2,678
+hold, loop, startup, sequencer         826   not read      --      --
+=====================================  ====  ============  ======  ===============
 
-The runs whose CPU was read sum to about 23,450 s, 391 minutes of CPU.
-The clean-clone CI run of the commit before, 94f9153, on the same day and
-machine, took 3,655 s (60.9 minutes: spec check 3,480 s, faults 172 s) with
-the same figures at the precision of the README's tables, and about 25,590
-s of CPU, of which its 60 rail mismatch samples on the sequencer netlist
-took 3,459 s (42 to 77 s each). Those samples now run the rail on the
-sequencer's edges derived from the trip (benches/rail_mismatch.sp; design
-notes, section 4.28), and each gives its settling error within 0.13 mV.
-The other runs of the two CI runs differ in CPU by up to about 10 % a run
-with the same time points, which is the spread of the machine. The
-clean-clone CI run of 40daece, with the decks of 94f9153, took 55.8
-minutes, so one commit gives 56 to 61 minutes from one day to another.
+The CPU of the retention row is that of the eight runs that read back; the
+two that stop are not read. The runs whose CPU was read sum to about
+30,140 s, 502 minutes of CPU. The clean-clone CI run of 4ce3795 took 3,361
+s (56.0 minutes) and about 391 minutes of CPU. Between the two the
+hand-off aid of the rail changed (design notes, section 3.21), which
+touches only the runs that pass through an entry. The pattern, active,
+input_hold and retention clock runs have the time points of the run of
+4ce3795 to the point and took 28 to 48 % more CPU (pattern 449 to 511 s
+against 351 to 396 s, active 362 s against 266 s), while read took 132 to
+149 s against 140 to 152 s. The runs through an entry have time points
+within 3 % of that run and took 9 to 42 % more CPU. Most of the rise is
+therefore the machine's speed on the day, which the notes on the kit and
+tools put at about 1.5 times from one machine to another of this kind.
 
 Every retention run still takes more than the 12 minute aim for one run,
-829 to 940 s here; design notes, section 4.27, gives where its CPU goes.
+1,041 to 1,291 s here; design notes, section 4.27, gives where its CPU goes.
 Two of the ten stop in the read-back, where the sense amplifiers fire (sf
-deep 0 at 3.36199 us, ss deep 1 at 3.26238 us), as in every CI run since
-e5b13a1; every other whole-macro run ran through. The bench minutes in
-signoff/niptide.toml are at least twice the largest CPU of this run,
-rounded up.
+deep 0 at 3.402 us, ss deep 1 at 3.26238 us), as in every CI run since
+e5b13a1, the sf stop at 3.36199 us before the hand-off change; every other
+whole-macro run ran through. The bench minutes in signoff/niptide.toml are
+at least twice the largest CPU of this run, rounded up.
 
 The order of the runs, read from the times of their logs: the read and
-retention runs start at once and the retention runs end at 26 minutes; the
+retention runs start at once and the retention runs end at 34 minutes; the
 rail, loop, hold, wake, standby, active and pattern runs follow, the last
-pattern run ending at 53 minutes; the single retention-clock and input-hold
-runs, the 60 mismatch samples (48.5 to 50.8 minutes), the time-out cases
-and the start-up runs end the spec check, and the faults take the last
-2.5 minutes. Eight ngspice runs were on the machine through nearly all of
-the spec check.
+pattern run ending at 68 minutes; the single retention-clock and input-hold
+runs and the 60 mismatch samples end at 66 minutes, the time-out cases and
+the start-up runs at 68 minutes, and the faults take the last 3.8 minutes.
 
-The faults check passed in 147 s: under sense_stage_dropped read_access
+The faults check passed in 230 s: under sense_stage_dropped read_access
 failed, and under swapped_level_taps rail_level failed.

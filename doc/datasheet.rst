@@ -111,12 +111,12 @@ high for 16 more cycles, then VDDP is switched off. The clock may stop 49
 cycles after E. While iso is high the periphery clock is gated, so the
 periphery rests precharged through entry and wake. In retention the clock
 of the always-on logic is held too, so a clk left running adds at most
-0.1 uA to the retention current (-0.0008 uA at ff in the CI run of 4ce3795,
+0.1 uA to the retention current (-0.0008 uA at ff in the CI run of 9117bd6,
 under 0.001 uA at every corner with `signoff sim` of the retention_clock bench).
 
 After power-up, ret must not be sampled high until 40 us after iref is
 applied, so that the regulator bias has settled (28.9 us at 16 nA, ss,
-1.08 V, 0 C, startup bench in the CI run of 4ce3795).
+1.08 V, 0 C, startup bench in the CI run of 9117bd6).
 
 3.3 Wake
 --------
@@ -130,7 +130,7 @@ W+3.
 =================
 
 The table below gives each characteristic with its limit and the simulated
-range over the corners, from the clean-clone CI run of commit 4ce3795 on
+range over the corners, from the clean-clone CI run of commit 9117bd6 on
 the schematic (no layout is drawn yet).
 
 ============================================  ===============  ==========================  =================
@@ -138,13 +138,13 @@ Characteristic                                Limit            Simulated        
 ============================================  ===============  ==========================  =================
 clk rise to dout (read access)                at most 5 ns     1.54 to 3.16 ns             all five
 wake request to first correct read, 50 MHz    at most 100 ns   80.6 to 82.2 ns             all five
-deep-retention current (0.60 V)               at most 0.6 uA   0.085 to 0.435 uA           all five
+deep-retention current (0.60 V)               at most 0.6 uA   0.085 to 0.431 uA           all five
 active current, write and read 50 MHz         at most 100 uA   92.1 uA                     tt
 bitcell hold margin at 0.50 V                 at least 30 mV   173.2 mV or more (3 sigma)  ss ff, 0 and 70 C
-rail settling error from 1 us                 at most 30 mV    1.4 to 23.1 mV              all five
-rail settling error, mismatch                 at most 30 mV    24.9 mV or less (3 sigma)   tt ss ff
-regulator phase margin                        at least 50 deg  64.1 to 79.8 deg            all five
-entry, drop to trip                           --               109 to 404 ns               all five
+rail settling error from 1 us                 at most 30 mV    2.1 to 19.2 mV              all five
+rail settling error, mismatch                 at most 30 mV    20.6 mV or less (3 sigma)   tt ss ff
+regulator phase margin                        at least 50 deg  64.0 to 79.7 deg            all five
+entry, drop to trip                           --               108 to 410 ns               all five
 clock added in retention, 50 MHz              at most 0.1 uA   -0.0008 uA                  ff
 bias settling from iref = 0                   at most 40 us    10.1 to 28.9 us             all five
 ============================================  ===============  ==========================  =================

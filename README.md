@@ -44,9 +44,10 @@ point.
 
 ## 2 Results
 
-Figures are from the clean-clone CI run of commit 4ce3795 on this machine
+Figures are from the clean-clone CI run of commit 9117bd6 on this machine
 (`bash .ci/run` with an empty HOME, eight runs at a time on eight cores,
-56.0 minutes in all, ending SIGNOFF OPEN on both configurations). Every row of the locked limits is listed; a row that is not
+72.8 minutes in all, ending SIGNOFF OPEN on both configurations). Every row
+of the locked limits is listed; a row that is not
 met stands in `signoff/pending` with its reason. "stop" is a run that
 ngspice ended with "timestep too small"; it counts as unmet. All figures
 are on the schematic: no layout is drawn yet.
@@ -56,12 +57,12 @@ are on the schematic: no layout is drawn yet.
 | read_access | at most 5 ns | 3.16 | 2.06 | 1.54 | 2.54 | 1.81 | met |
 | retention_bit_errors, deep 0 | 0 | 0 | 0 | 0 | stop | 0 | pending |
 | retention_bit_errors, deep 1 | 0 | stop | 0 | 0 | 0 | 0 | pending |
-| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 18.1 | 10.2 | 23.1 | 8.4 | 16.2 | met |
-| rail_phase_margin (least of 4) | at least 50 deg | 65.0 | 64.1 | 67.9 | 67.3 | 64.1 | met |
+| rail_settling (worst of 2 levels x 2 loads) | at most 30 mV | 14.4 | 10.1 | 19.2 | 5.5 | 12.5 | met |
+| rail_phase_margin (least of 4) | at least 50 deg | 64.9 | 64.0 | 67.8 | 67.3 | 64.0 | met |
 | hold_margin, 0 C / 70 C | at least 30 mV | 195.5 / 188.2 | - | 193.0 / 173.2 | - | - | met |
 | wake_to_read | at most 100 ns | 82.2 | 81.1 | 80.6 | 81.6 | 80.8 | met |
-| deep_retention_current | at most 0.6 uA | 0.085 | 0.116 | 0.435 | 0.099 | 0.190 | met |
-| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.116 | 0.435 | 0.099 | 0.190 | stretch, unmet at ff |
+| deep_retention_current | at most 0.6 uA | 0.085 | 0.116 | 0.431 | 0.098 | 0.189 | met |
+| deep_retention_current_stretch | at most 0.3 uA | 0.085 | 0.116 | 0.431 | 0.098 | 0.189 | stretch, unmet at ff |
 | active_current | at most 100 uA | - | 92.1 | - | - | - | met |
 | function_typical | 0 bit errors | - | 0 | - | - | - | met |
 | function_corners | 0 bit errors | 0 | 0 | 0 | 0 | 0 | met |
@@ -75,22 +76,22 @@ The project's own rows from the same run are given in the table below.
 
 | Own row | Limit | Figure | State |
 |---------|-------|--------|-------|
-| rail_settling_mismatch (10 samples, no load, mean plus 3 sigma; rail on the sequencer's edges derived from the trip) | at most 30 mV | 18.8, 24.9 and 18.1 mV at 0.80 V and 12.7, 10.6 and 13.4 mV at 0.60 V (tt, ss, ff) | met |
-| rail_settling_timeout (no load, five corners) | at most 30 mV | 4.4 to 18.1 mV | met |
-| rail_level (settled level, no load, five corners) | within 30 mV | -1.8 to 0.6 mV | met |
+| rail_settling_mismatch (10 samples, no load, mean plus 3 sigma; rail on the sequencer's edges derived from the trip) | at most 30 mV | 18.1, 20.6 and 16.4 mV at 0.80 V and 11.3, 9.8 and 11.6 mV at 0.60 V (tt, ss, ff) | met |
+| rail_settling_timeout (no load, five corners) | at most 30 mV | 3.8 to 14.4 mV | met |
+| rail_level (settled level, no load, five corners) | within 30 mV | -2.0 to 0.6 mV | met |
 | wake_bit_errors | 0 | 0 at every corner | met |
 | retention_clock_current (ff) | at most 0.1 uA | -0.0008 uA | met |
 | bias_startup (five corners) | at most 40 us | 10.1 to 28.9 us | met |
 | input_hold (ss) | 0 | 0 | met |
 
-The run took 56.0 minutes against the 60 minute target. The run of 94f9153
-the same day took 60.9 minutes, with the same figures at the precision of
-the tables, while its 60 rail mismatch samples ran the sequencer netlist;
-they now run the rail on the sequencer's edges derived from the trip, at 249
-s of CPU in all against 3,459 s (Niptide design notes, section 4.28). A
-retention run still takes 14 to 16 minutes of CPU against the 12 minute aim,
-so the CPU budget stands open in `signoff/pending` (Niptide simulation CPU
-budget, section 6).
+The run took 72.8 minutes against the 60 minute target, and about 502
+minutes of CPU. The clean-clone CI run of 4ce3795 took 56.0 minutes and
+391 minutes of CPU. The pattern, active, input_hold and retention clock
+runs, whose time points are those of that run, took 28 to 48 % more CPU
+here (active 362 s against 266 s), and read about the same, so most of the
+rise is the machine's speed on the day. A retention run takes 17 to 22 minutes
+of CPU in this run against the 12 minute aim, so the CPU budget stands open
+in `signoff/pending` (Niptide simulation CPU budget, section 6).
 
 ## 3 Use
 
