@@ -101,8 +101,9 @@ The sink and the comparator's own divider discharge VDDA until the entry
 comparator trips at the level. While drop is high the pass gate is held by
 a replica of 32 pass devices. A follower on VDDA sets the replica current
 from the level across an rhigh string, so the pass device is released at
-1.2 to 2.3 times the divider current whatever VDD, and the regulator takes
-over near its working point when drop falls. The
+1.2 to 2.3 times the divider current whatever VDD (operating points at the
+corners, design notes, section 3.21), and the regulator takes over near its
+working point when drop falls. The
 latched trip turns off the sink and the comparator's divider at once, so
 VDDA is not drained if the clock stops early. The trip is synchronised on
 VDDP through two flip-flops and ends drop on the third clock edge after it,

@@ -541,7 +541,10 @@ its fix. Figures name the run that made them.
    temperature, and changes 3 % from 1.08 to 1.32 V. The follower's Vgs,
    which falls at fast and hot, adds a little of the array's trend. The
    string gives 1.2 to 1.7 times the divider current at 0.80 V and 1.4 to
-   2.3 times at 0.60 V over the corners. At 0.60 V the trip lands 13 to
+   2.3 times at 0.60 V (operating points of the aid, the pass device and
+   the divider with VDDA held at the level, at tt, ss, sf, ff and fs with
+   typical passives, ss with bcs and ff and fs with wcs, each at 1.08, 1.20
+   and 1.32 V). At 0.60 V the trip lands 13 to
    21 mV low at every corner, while at 0.80 V it lands only 6 to 7 mV low
    at tt and ff, where a larger current overshoots. The level inverter of
    the aid is gone, and the deep-retention current at ff_1p32V_70C is
@@ -551,10 +554,9 @@ its fix. Figures name the run that made them.
    30 mV at every fast and hot crossing, closest at ff, 1.32 V, 70 C with
    wcs passives at 0.60 V, 26.1 mV (`make crossings` on the tree of
    d3c9f75; Niptide block benches at crossings, section 2). At the
-   sign-off corners with no load the rail
-   bench gives 2.1 to 14.4 mV against 4.4 to 18.1 mV, and with the array
-   at ff_1p32V_70C, 0.60 V, 19.2 mV against 23.1 mV (`signoff sim`, commit
-   d3c9f75).
+   sign-off corners with no load the rail bench gives 2.1 to 14.4 mV
+   against 4.4 to 18.1 mV, and with the array at ff_1p32V_70C, 0.60 V,
+   19.2 mV against 23.1 mV (`signoff sim`, commit d3c9f75).
 
 4 Simulation
 ============
