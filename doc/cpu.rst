@@ -585,3 +585,9 @@ the start-up runs at 68 minutes, and the faults take the last 3.8 minutes.
 
 The faults check passed in 230 s: under sense_stage_dropped read_access
 failed, and under swapped_level_taps rail_level failed.
+
+The clean-clone CI run of 58f7c86, whose circuits and benches are those of
+9117bd6 with the bench minutes of this section, took 4,439 s (74.0
+minutes, spec check 4,209 s, faults 228 s, about 508 minutes of CPU),
+ended SIGNOFF OPEN with rc 0, and gave every figure of this run again at
+the precision of the README's tables, the two retention stops included.
